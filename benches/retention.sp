@@ -1,0 +1,62 @@
+* bailrail retention and idle power, full array
+.include supplies.inc
+.include ../macro/bailrail.spice
+.include stim/retention.inc
+
+* Idle is defined at 1.2 V at every corner, so this bench holds its own supply there.
+.param vsup=1.2
+.param vret=0.55
+.param pat=0
+
+XDUT CLK RST_N CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 READY VDD VDDL VRET 0 bailrail
+
+.save v(sup) i(vidd) i(viddl) v(vret_src) i(viret) v(vret) v(xdut.vdda) v(xdut.vddp)
+.save @n.xdut.xhdr.xha.nsg13_lv_pmos[ids] @n.xdut.xhdr.xhp.nsg13_lv_pmos[ids]
+.save @n.xdut.xsa0.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa1.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa2.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa3.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa4.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa5.xqpi.nsg13_lv_pmos[ids]
+.save @n.xdut.xsa6.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa7.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa8.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa9.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa10.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa11.xqpi.nsg13_lv_pmos[ids]
+.save @n.xdut.xsa12.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa13.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa14.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa15.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsar.xqpi.nsg13_lv_pmos[ids]
+.tran 1n {t_stop} 0 20u
+
+* windows: idle with the clock stopped low, and the last tenth of the retention hold
+.param idle_from={t_idle+100n}
+.param idle_to={t_idle+290n}
+.param hold_from={t_sleep+(t_stop-t_sleep)*0.9}
+.param hold_to={t_stop-20n}
+.param decade_from={t_sleep+(t_stop-t_sleep)*0.1}
+
+* idle power at 1.2 V, controller included
+.meas tran pi_vdd avg par('v(sup)*i(vidd)') from={idle_from} to={idle_to}
+.meas tran pi_vddl avg par('v(sup)*i(viddl)') from={idle_from} to={idle_to}
+.meas tran pi_vret avg par('v(vret_src)*i(viret)') from={idle_from} to={idle_to}
+.meas tran i_vret_awake_na avg par('i(viret)*1e9') from={idle_from} to={idle_to}
+
+* retention power
+.meas tran pr_vdd avg par('v(sup)*i(vidd)') from={hold_from} to={hold_to}
+.meas tran pr_vddl avg par('v(sup)*i(viddl)') from={hold_from} to={hold_to}
+.meas tran pr_vret avg par('v(vret_src)*i(viret)') from={hold_from} to={hold_to}
+.meas tran i_vret_na avg par('i(viret)*1e9') from={hold_from} to={hold_to}
+.meas tran i_vdd_na avg par('i(vidd)*1e9') from={hold_from} to={hold_to}
+.meas tran i_ha_na avg par('-@n.xdut.xhdr.xha.nsg13_lv_pmos[ids]*1e9') from={hold_from} to={hold_to}
+.meas tran i_hp_na avg par('-@n.xdut.xhdr.xhp.nsg13_lv_pmos[ids]*1e9') from={hold_from} to={hold_to}
+* the 17 output stages on VDD (Q and DONE), through their ISO devices
+.meas tran i_q_na avg par('-(@n.xdut.xsa0.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa1.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa2.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa3.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa4.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa5.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa6.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa7.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa8.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa9.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa10.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa11.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa12.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa13.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa14.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa15.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsar.xqpi.nsg13_lv_pmos[ids])*1e9') from={hold_from} to={hold_to}
+
+* A pin that sinks current counts as zero.
+.meas tran p_idle_nw param='(pi_vdd+pi_vddl+max(pi_vret,0))*1e9'
+.meas tran p_ret_nw param='(pr_vdd+pr_vddl+max(pr_vret,0))*1e9'
+.meas tran ratio_pct param='100*p_ret_nw/p_idle_nw'
+.meas tran ratio_without_vddl_pct param='100*(pr_vdd+max(pr_vret,0))/(pi_vdd+max(pi_vret,0))'
+
+* VDDP floats in retention; its drift over the last decade of the hold shows it has settled.
+.meas tran vddp_decade find v(xdut.vddp) at={decade_from}
+.meas tran vddp_end find v(xdut.vddp) at={hold_to}
+.meas tran vddp_mv param='vddp_end*1000'
+.meas tran vddp_drift_mv param='abs(vddp_end-vddp_decade)*1000'
+.meas tran vdda_mv find par('v(xdut.vdda)*1000') at={hold_to}
+
+* entry: charge returned into VRET and its peak
+.meas tran q_return integ par('min(i(viret),0)') from={t_sleep} to={t_sleep+20u}
+.meas tran q_return_pc param='-q_return*1e12'
+.meas tran vret_peak_mv max par('v(vret)*1000') from={t_sleep} to={t_sleep+20u}
+.end

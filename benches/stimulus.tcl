@@ -1,0 +1,278 @@
+#!/usr/bin/env tclsh
+# Writes the macro benches' input waveforms and check lists into benches/stim/
+#
+#   tclsh benches/stimulus.tcl ?NAME ...?     (default: every program below)
+#
+# Each program is a list of clock cycles. For each one we write NAME.inc (input sources through
+# their source impedance, the cells' initial state, the sample points of Q and the bench's time
+# marks) and NAME.checks (the expected bit at each sample, read by benches/bitcheck.py).
+
+set here [file dirname [file normalize [info script]]]
+
+# timing, ns
+set period 10.0
+set clock_edge 0.1
+set input_edge 0.2
+set input_delay 0.3
+set sleep_delay 1.0
+set sample_at 9.5
+
+# Checkerboard word of row r: bit c is (r + c) mod 2, inverted by {pat} in the bench.
+proc base_bit {form row bit} {
+    set value [expr {($row + $bit) % 2}]
+    return [expr {$form eq "P" ? $value : 1 - $value}]
+}
+
+# supply expression of a bit whose value is base XOR pat
+proc bit_expression {base supply} {
+    return [expr {$base ? "{$supply*(1-pat)}" : "{$supply*pat}"}]
+}
+
+proc real_cell {netlist row bit} {
+    return [expr {$netlist eq "full" || $row == 15 || $bit == 15}]
+}
+
+proc cell_node {netlist row bit node} {
+    if {$netlist eq "full"} {
+        return "xdut.xarr.x${row}_$bit.$node"
+    }
+    return "xdut.x${row}_$bit.$node"
+}
+
+proc fail {message} {
+    puts stderr "stimulus.tcl: $message"
+    exit 1
+}
+
+# A program's cycles, one per rising edge:
+#   reset           RST_N low through this edge, SLEEP low
+#   idle            nothing requested
+#   write ROW FORM  FORM is P (the pattern) or N (its inverse)
+#   read ROW        sampled at the end of its cycle, and again at the end of the next one, which
+#                   must not change Q unless it is a read
+#   sleep           SLEEP high, CE low
+#   wake ?ROW?      SLEEP falls 1 ns after the preceding edge, with a read of ROW already requested
+#   stop NS         the clock holds its level after this edge (high, or low with "stop NS low")
+#   mark NAME       a time mark t_NAME at the next cycle's edge, for the bench's windows
+#   ce ROW          CE high with a read of ROW, held through the wake (the master waits for READY)
+proc program {name} {
+    set cycles {}
+    switch -- $name {
+        pattern_full - pattern_crit {
+            lappend cycles reset idle idle
+            for {set row 0} {$row < 16} {incr row} { lappend cycles [list write $row P] }
+            # reads interleaved with writes of the opposite data into the next row, on four rows
+            for {set row 0} {$row < 4} {incr row} {
+                lappend cycles [list read $row pre] [list write [expr {$row + 1}] P]
+            }
+            lappend cycles idle {mark sleep} sleep {stop 3000} wake idle {mark wake}
+            for {set row 0} {$row < 16} {incr row} { lappend cycles [list read $row wake] }
+            lappend cycles idle idle
+        }
+        wake {
+            lappend cycles reset sleep sleep {wake 15} {ce 15} {read 15 wake}
+            for {set row 0} {$row < 15} {incr row} { lappend cycles [list read $row wake] }
+            lappend cycles idle
+        }
+        access {
+            lappend cycles reset idle idle {read 15 pre} {write 15 P} {mark first} {read 15 pre} \
+                {write 15 N} {mark second} {read 15 pre} idle idle
+        }
+        active {
+            lappend cycles reset idle idle idle {mark start}
+            for {set row 0} {$row < 16} {incr row} {
+                lappend cycles [list write $row N] [list read $row pre]
+            }
+            lappend cycles {mark end} idle
+        }
+        retention {
+            lappend cycles reset idle idle idle {mark idle} {stop 300 low} idle {mark sleep} sleep \
+                {stop 2000000} idle
+        }
+        default {
+            fail "no program named '$name'"
+        }
+    }
+    return $cycles
+}
+
+proc netlist_of {name} {
+    return [expr {$name in {pattern_crit wake access} ? "crit" : "full"}]
+}
+
+# Each input is a list of {time value} breakpoints, one new value per change.
+proc drive {signal time value} {
+    global waves input_edge
+    upvar #0 waves($signal) wave
+    if {[lindex $wave end 1] ne $value} {
+        lappend wave [list $time [lindex $wave end 1]] [list [expr {$time + $input_edge}] $value]
+    }
+}
+
+proc write_program {name} {
+    global here period clock_edge input_delay sleep_delay sample_at waves
+    set netlist [netlist_of $name]
+    set low 0
+    set high "{vsup}"
+    array unset waves
+    foreach signal {RST_N CE WE SLEEP} { set waves($signal) [list [list 0 $low]] }
+    for {set i 0} {$i < 4} {incr i} { set waves(A$i) [list [list 0 $low]] }
+    for {set i 0} {$i < 16} {incr i} { set waves(D$i) [list [list 0 $low]] }
+    set clock [list [list 0 0]]
+    set marks {}
+    set samples {}
+    set checks {}
+
+    # every row starts as the inverse pattern
+    for {set row 0} {$row < 16} {incr row} { set stored($row) N }
+
+    set edge $period
+    set pending_read {}
+    set index 0
+    foreach cycle [program $name] {
+        set op [lindex $cycle 0]
+        set previous [expr {$edge - $period}]
+        if {$op eq "mark"} {
+            lappend marks [lindex $cycle 1] $edge
+            continue
+        }
+        if {$op eq "stop"} {
+            # the clock holds its level after the last edge, so later edges move out
+            set hold [lindex $cycle 1]
+            if {![string is double -strict $hold] || $hold <= 0} { fail "$name: bad stop '$cycle'" }
+            set level [expr {[lindex $cycle 2] eq "low" ? "low" : "high"}]
+            set last [expr {$edge - $period}]
+            if {$level eq "high"} {
+                set clock [lrange $clock 0 end-2]
+                lappend clock [list [expr {$last + 5.0 + $hold}] $high] [list [expr {$last + 5.0 + $hold + $clock_edge}] 0]
+            }
+            set edge [expr {$edge + $hold}]
+            continue
+        }
+
+        # inputs for this edge change just after the previous one
+        set at [expr {max($previous + $input_delay, 0.0)}]
+        switch -- $op {
+            reset {
+                drive RST_N $at $low
+                drive SLEEP $at $low
+                drive CE $at $low
+            }
+            idle {
+                drive RST_N $at $high
+                drive CE $at $low
+                drive SLEEP $at $low
+            }
+            sleep {
+                drive RST_N $at $high
+                drive CE $at $low
+                drive SLEEP $at $high
+            }
+            wake {
+                drive SLEEP [expr {$previous + $sleep_delay}] $low
+                if {[llength $cycle] > 1} {
+                    set row [lindex $cycle 1]
+                    drive CE $at $high
+                    drive WE $at $low
+                    for {set i 0} {$i < 4} {incr i} {
+                        drive A$i $at [expr {($row >> $i) & 1 ? $high : $low}]
+                    }
+                }
+            }
+            ce - read - write {
+                set row [lindex $cycle 1]
+                if {![string is integer -strict $row] || $row < 0 || $row > 15} { fail "$name: bad row in '$cycle'" }
+                drive RST_N $at $high
+                drive CE $at $high
+                drive WE $at [expr {$op eq "write" ? $high : $low}]
+                for {set i 0} {$i < 4} {incr i} {
+                    drive A$i $at [expr {($row >> $i) & 1 ? $high : $low}]
+                }
+                if {$op eq "write"} {
+                    set form [lindex $cycle 2]
+                    if {$form ni {P N}} { fail "$name: write needs P or N in '$cycle'" }
+                    for {set i 0} {$i < 16} {incr i} {
+                        drive D$i $at [bit_expression [base_bit $form $row $i] vsup]
+                    }
+                }
+            }
+            default {
+                fail "$name: unknown cycle '$cycle'"
+            }
+        }
+
+        # clock edge, 100 ps centred on the edge time
+        lappend clock [list [expr {$edge - $clock_edge / 2}] 0] [list [expr {$edge + $clock_edge / 2}] $high]
+        lappend clock [list [expr {$edge + 5.0 - $clock_edge / 2}] $high] [list [expr {$edge + 5.0 + $clock_edge / 2}] 0]
+
+        # Q of the last read must still hold at the end of a cycle that is not a read
+        if {$pending_read ne "" && $op ne "read"} {
+            lassign $pending_read row form
+            lappend samples [list $index hold $row $form [expr {$edge + $sample_at}]]
+            incr index
+        }
+        set pending_read {}
+        if {$op eq "write"} {
+            set stored([lindex $cycle 1]) [lindex $cycle 2]
+        }
+        if {$op eq "read"} {
+            set row [lindex $cycle 1]
+            set kind [expr {[llength $cycle] > 2 ? [lindex $cycle 2] : "pre"}]
+            lappend samples [list $index $kind $row $stored($row) [expr {$edge + $sample_at}]]
+            incr index
+            set pending_read [list $row $stored($row)]
+        }
+        set edge [expr {$edge + $period}]
+    }
+    set stop $edge
+
+    # sources
+    set lines [list "* $name: generated by benches/stimulus.tcl, do not edit" ""]
+    lappend lines "* clock behind 200 ohm, 100 ps edges"
+    lappend lines "VCLK clk_src 0 PWL([join [lmap point $clock {string cat [format %.4fn [lindex $point 0]] " " [lindex $point 1]}] { }])"
+    lappend lines "RCLK clk_src CLK 200"
+    lappend lines "" "* inputs behind 1 kohm, 200 ps edges"
+    foreach signal [lsort -dictionary [array names waves]] {
+        set points [join [lmap point $waves($signal) {string cat [format %.4fn [lindex $point 0]] " " [lindex $point 1]}] { }]
+        lappend lines "V$signal [string tolower $signal]_src 0 PWL($points)"
+        lappend lines "R$signal [string tolower $signal]_src $signal 1k"
+    }
+    lappend lines "" "* initial state: the inverse pattern, held on the retention rail"
+    for {set row 0} {$row < 16} {incr row} {
+        for {set bit 0} {$bit < 16} {incr bit} {
+            if {![real_cell $netlist $row $bit]} { continue }
+            set base [base_bit N $row $bit]
+            lappend lines ".ic v([cell_node $netlist $row $bit q])=[bit_expression $base vret] v([cell_node $netlist $row $bit qb])=[bit_expression [expr {1 - $base}] vret]"
+        }
+    }
+    lappend lines "" "* time marks, s"
+    lappend lines ".param t_stop=[format %.6gn $stop]"
+    foreach {mark time} $marks {
+        lappend lines ".param t_$mark=[format %.6gn $time]"
+    }
+    lappend lines "" "* Q samples"
+    set table [list "# $name: generated by benches/stimulus.tcl, do not edit" "# measure kind expected_base (the bit is base XOR pat)"]
+    foreach sample $samples {
+        lassign $sample index kind row form time
+        for {set bit 0} {$bit < 16} {incr bit} {
+            if {![real_cell $netlist $row $bit]} { continue }
+            set measure "s${index}_$bit"
+            lappend lines ".meas tran $measure find v(Q$bit) at=[format %.6gn $time]"
+            lappend table "$measure $kind [base_bit $form $row $bit]"
+        }
+    }
+
+    file mkdir [file join $here stim]
+    foreach {suffix content} [list inc $lines checks $table] {
+        set path [file join $here stim $name.$suffix]
+        set stream [open $path.tmp w]
+        puts $stream [join $content \n]
+        close $stream
+        file rename -force $path.tmp $path
+    }
+}
+
+set names [expr {$argc ? $argv : {pattern_full pattern_crit wake access active retention}}]
+foreach name $names {
+    write_program $name
+}

@@ -1,0 +1,55 @@
+* senseamp: StrongARM column sense amplifier, SR latch and isolating output gate
+.subckt senseamp BL BLB SAE ISO Q VDDP VDD VSS
+
+* tail, wide for the 0.4 ns resolution budget
+XTAIL tail SAE VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+* input pair, W*L for offset
+* The split at SAE is hundreds of mV (the wordline is open for the whole high phase), so the pair
+* is sized for 6 sigma under about 100 mV, latch included, rather than for a small swing. Its gate
+* charge is drawn from VDDP on every read.
+XINL dl BL  tail VSS sg13_lv_nmos w=3u l=0.4u
+XINR dr BLB tail VSS sg13_lv_nmos w=3u l=0.4u
+
+* cross-coupled pair, above minimum L for offset
+XLNL outl outr dl VSS sg13_lv_nmos w=1.5u l=0.2u
+XLNR outr outl dr VSS sg13_lv_nmos w=1.5u l=0.2u
+XLPL outl outr VDDP VDDP sg13_lv_pmos w=1u l=0.2u
+XLPR outr outl VDDP VDDP sg13_lv_pmos w=1u l=0.2u
+
+* precharge while SAE is low
+XPOL outl SAE VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
+XPOR outr SAE VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
+XPDL dl   SAE VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
+XPDR dr   SAE VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
+
+* output buffers
+* The latch must not load outl and outr directly, because its input capacitance depends on the
+* stored state and pulls the decision towards the old value. The buffers trip low, below the
+* common-mode dip of the outputs before regeneration.
+XBLP setl outl VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
+XBLN setl outl VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XBRP setr outr VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
+XBRN setr outr VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* SR latch, NOR pair on the buffered outputs
+* This is the NAND latch on outl and outr moved behind the buffers. Both set inputs are low
+* during precharge, so it holds between reads. BL above BLB pulls outl low and sets hold.
+XSPA hnor  setr  VDDP VDDP sg13_lv_pmos w=0.8u l=0.13u
+XSPB hold  holdb hnor VDDP sg13_lv_pmos w=0.8u l=0.13u
+XSNA hold  setr  VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XSNB hold  holdb VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XRPA hbnor setl  VDDP VDDP sg13_lv_pmos w=0.8u l=0.13u
+XRPB holdb hold  hbnor VDDP sg13_lv_pmos w=0.8u l=0.13u
+XRNA holdb setl  VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XRNB holdb hold  VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+
+* output NOR on VDD, Q = hold while ISO is low
+* In retention VDDP collapses and holdb follows it to 0 V, so the ISO PMOS alone blocks the
+* stack. It is the one that leaks and gets L=0.2u.
+XQPI qmid ISO   VDD  VDD sg13_lv_pmos w=0.5u l=0.2u
+XQPH Q    holdb qmid VDD sg13_lv_pmos w=0.5u l=0.13u
+XQNI Q    ISO   VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XQNH Q    holdb VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+
+.ends senseamp

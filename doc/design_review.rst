@@ -1,0 +1,149 @@
+Design review
+=============
+
+The plan was reviewed twice before any circuit existed, by reviewers who had only the specification
+and the plan. The first review reported the findings O1 to B5, the second the cases R1 to R4. Each row
+gives the failing case, its severity, what the design does about it, and the bench or run that covers
+it now. Figures named here come from the runs listed in the README's results table.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Coverage and status
+   * - O1
+     - high
+     - Row r written, then row r+1 in the next cycle. The wordline opens while the address is still
+       changing and row r is overwritten.
+     - Inputs are taken by latches that are transparent while CLK is low, and WLEN and WDEN are
+       gated by the latched request, so the decode settles before the rising edge.
+     - pattern_full and pattern_crit write all 16 rows in consecutive cycles with alternating data,
+       and change A and D 0.3 ns after each rising edge. Covered now at every corner of the pattern
+       rows.
+   * - O2
+     - high
+     - Write row 0, then read row 1. A late WDEN leaves the bitlines low as row 1 opens.
+     - As O1.
+     - The pattern benches interleave R(r) with W(r+1) of the opposite data, and the active bench
+       checks its reads (bit_errors). Covered now.
+   * - O3
+     - medium
+     - ss_cold read with the precharge delay shortened by synthesis. The equaliser shorts the bitlines
+       before the amplifier has resolved.
+     - Precharge starts on DONE from a replica amplifier that fires on every taken cycle, with the
+       replica wordline, so the margin tracks the corner.
+     - access prints precharge_margin_ns (column 15 resolved to PRE_N falling) at ss_cold, both
+       temperature ends. The ff_hot point comes with the corner work.
+   * - L1
+     - high
+     - fs_hot, SLEEP taken and the clock stopped. HA is off and HR waits for an edge, so VDDA floats.
+     - The HA to HR handover is a self-timed break-before-make in the header drivers, started by the
+       one level RET. Reset leaves the controller in retention through the same handover.
+     - The pattern benches stop the clock right after the sleep edge and hold for 3 us. The
+       controller's sequence checks in Icarus (clock stopped after every edge, reset in every state)
+       come with its logic bench, which is listed as pending.
+   * - L2
+     - high
+     - ss_cold, SLEEP falls just after an edge and the master waits for READY. The read lands at the
+       fourth edge, 56.6 ns after the request.
+     - The handover completes within a cycle. READY and CE are a ready/valid handshake, and READY is
+       combinational from the latched SLEEP, so the first read is taken at the third edge after the
+       SLEEP pin falls.
+     - wake changes SLEEP 1 ns after the preceding edge, holds CE high, and measures t_wake_ns from
+       the SLEEP pin at ss_cold, both temperature ends. Covered now.
+   * - L3
+     - medium
+     - Retention with VDDL at 1.08 V and VDD at 1.32 V, and power-up with VRET present.
+     - The header gates are driven by gates on VDD inside the headers block. VDD and VDDL are one
+       supply in a chip.
+     - A power-up bench at ff_hot in both supply orders comes with the corner work. Not covered yet.
+   * - L4
+     - medium
+     - Entry at ff_hot returns charge into VRET, and HR leaks into VRET while awake. A source-only
+       regulator lets VRET drift up.
+     - VRET has 100 pF on chip behind its 50 ohm in every bench.
+     - retention prints q_return_pc, vret_peak_mv and i_vret_awake_na at every corner and both
+       temperatures. Covered now.
+   * - B1
+     - high
+     - Retention at sf, 85 C. The headers and the Q stage leak near 45 % of idle.
+     - Long-channel headers, HP sized for average current with VDDP on MIM decoupling, a stacked
+       output NOR whose top device is the ISO device.
+     - retention prints i_ha_na, i_hp_na, i_q_na, i_vdd_na and the signed i_vret_na at every corner
+       and both temperatures. Covered now.
+   * - B2
+     - high
+     - Retention read within a few hundred cycles of entry, while VDDP still floats down.
+     - The retention bench holds 2 ms with the clock stopped.
+     - retention prints vddp_mv and vddp_drift_mv (the change over the last decade of the hold).
+       The recorded comparison with the gated operating point at ss_cold comes with the corner work.
+   * - B3
+     - high
+     - The locked rows need the full array at every corner. No run was timed.
+     - The critical netlist reduces 225 cells to their loads. The controller is 69 cells.
+     - The wall-time table in the README, from one whole CI run. Covered now.
+   * - B4
+     - medium
+     - read_snm at fs_hot or ff_hot, 1.08 V, 85 C, with the sampling error of a sigma from 40
+       samples.
+     - Cell ratio sized for 60 mV plus 3 sigma and corner loss.
+     - read_snm at all five corners with 40 samples. The sweep of the cell ratio comes with the
+       corner work.
+   * - B5
+     - medium
+     - write_margin at sf_cold, 1.08 V. A doubled pull-up fails outright.
+     - The pull-up is capped by the 3-sigma write margin at sf_cold.
+     - write_margin at all five corners with 40 samples. The sweep of the pull-up comes with the
+       corner work.
+
+Cases of the second review
+--------------------------
+
+All four cases held for the plan as it stood. The design now handles each of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Coverage and status
+   * - R1
+     - high
+     - Write row 3, then present row 4 and inverted D while CLK is high. The latches reopen at the
+       falling edge while WDEN and the wordline are still up, so the new data drives row 3 or row 4
+       opens onto bitlines at write levels.
+     - The input latches open on !CLK, !WLR and !WDEN together, so they stay closed until the write
+       drivers and the replica wordline have fallen. Synthesis keeps the WDEN term (see
+       doc/failures.md).
+     - The pattern benches change A and D 0.3 ns after each rising edge, so every write is followed by
+       a change of address and data during CLK high. Covered by pattern_full and pattern_crit.
+   * - R2
+     - high
+     - The controller stays at 1.2 V in retention. Leaving VDDL out of both sides of the ratio hides
+       its leakage.
+     - VDDL counts in both idle and retention power, and is left out of active power only.
+     - retention prints ratio_pct with VDDL and ratio_without_vddl_pct for comparison. The latches
+       are not power-gated yet. Their share is in the results.
+   * - R3
+     - high
+     - Firing every amplifier on every cycle, as precharge needs DONE after writes too, overwrites Q
+       during a write.
+     - The replica has its own strobe (SAER) on every taken cycle, and the 16 data amplifiers fire
+       only on reads.
+     - The pattern benches sample Q at the end of the write that follows each read (hold_errors,
+       part of bit_errors). Covered now.
+   * - R4
+     - medium
+     - The retention bench ran at the corner's supply, so idle power was taken at 1.32 V or 1.08 V.
+     - The retention bench holds its own supply at 1.2 V at every corner, for idle and retention alike.
+     - retention, every corner, both temperatures. Covered now.
