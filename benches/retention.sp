@@ -37,10 +37,29 @@ XDUT CLK RST_N CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12
 .meas tran pr_vret avg par('v(vret_src)*i(viret)') from={hold_from} to={hold_to}
 .meas tran i_vret_na avg par('i(viret)*1e9') from={hold_from} to={hold_to}
 .meas tran i_vdd_na avg par('i(vidd)*1e9') from={hold_from} to={hold_to}
-.meas tran i_ha_na avg par('-@n.xdut.xhdr.xha.nsg13_lv_pmos[ids]*1e9') from={hold_from} to={hold_to}
-.meas tran i_hp_na avg par('-@n.xdut.xhdr.xhp.nsg13_lv_pmos[ids]*1e9') from={hold_from} to={hold_to}
+.meas tran i_ha avg @n.xdut.xhdr.xha.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
+.meas tran i_ha_na param='-i_ha*1e9'
+.meas tran i_hp avg @n.xdut.xhdr.xhp.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
+.meas tran i_hp_na param='-i_hp*1e9'
 * the 17 output stages on VDD (Q and DONE), through their ISO devices
-.meas tran i_q_na avg par('-(@n.xdut.xsa0.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa1.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa2.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa3.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa4.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa5.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa6.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa7.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa8.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa9.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa10.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa11.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa12.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa13.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa14.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsa15.xqpi.nsg13_lv_pmos[ids]+@n.xdut.xsar.xqpi.nsg13_lv_pmos[ids])*1e9') from={hold_from} to={hold_to}
+.meas tran i_q_xsa0 avg @n.xdut.xsa0.xqpi.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
+.meas tran i_q_xsa1 avg @n.xdut.xsa1.xqpi.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
+.meas tran i_q_xsa2 avg @n.xdut.xsa2.xqpi.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
+.meas tran i_q_xsa3 avg @n.xdut.xsa3.xqpi.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
+.meas tran i_q_xsa4 avg @n.xdut.xsa4.xqpi.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
+.meas tran i_q_xsa5 avg @n.xdut.xsa5.xqpi.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
+.meas tran i_q_xsa6 avg @n.xdut.xsa6.xqpi.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
+.meas tran i_q_xsa7 avg @n.xdut.xsa7.xqpi.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
+.meas tran i_q_xsa8 avg @n.xdut.xsa8.xqpi.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
+.meas tran i_q_xsa9 avg @n.xdut.xsa9.xqpi.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
+.meas tran i_q_xsa10 avg @n.xdut.xsa10.xqpi.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
+.meas tran i_q_xsa11 avg @n.xdut.xsa11.xqpi.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
+.meas tran i_q_xsa12 avg @n.xdut.xsa12.xqpi.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
+.meas tran i_q_xsa13 avg @n.xdut.xsa13.xqpi.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
+.meas tran i_q_xsa14 avg @n.xdut.xsa14.xqpi.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
+.meas tran i_q_xsa15 avg @n.xdut.xsa15.xqpi.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
+.meas tran i_q_xsar avg @n.xdut.xsar.xqpi.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
+.meas tran i_q_na param='-(i_q_xsa0+i_q_xsa1+i_q_xsa2+i_q_xsa3+i_q_xsa4+i_q_xsa5+i_q_xsa6+i_q_xsa7+i_q_xsa8+i_q_xsa9+i_q_xsa10+i_q_xsa11+i_q_xsa12+i_q_xsa13+i_q_xsa14+i_q_xsa15+i_q_xsar)*1e9'
 
 * A pin that sinks current counts as zero.
 .meas tran p_idle_nw param='(pi_vdd+pi_vddl+max(pi_vret,0))*1e9'

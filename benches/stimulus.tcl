@@ -70,7 +70,7 @@ proc program {name} {
             lappend cycles idle idle
         }
         wake {
-            lappend cycles reset sleep sleep {wake 15} {ce 15} {read 15 wake}
+            lappend cycles reset sleep sleep {mark request} {wake 15} {ce 15} {read 15 wake}
             for {set row 0} {$row < 15} {incr row} { lappend cycles [list read $row wake] }
             lappend cycles idle
         }
@@ -245,6 +245,8 @@ proc write_program {name} {
             lappend lines ".ic v([cell_node $netlist $row $bit q])=[bit_expression $base vret] v([cell_node $netlist $row $bit qb])=[bit_expression [expr {1 - $base}] vret]"
         }
     }
+    # VDDP floats behind HP while the macro is held in reset, so its start is given.
+    lappend lines ".ic v(xdut.vddp)=0"
     lappend lines "" "* time marks, s"
     lappend lines ".param t_stop=[format %.6gn $stop]"
     foreach {mark time} $marks {
