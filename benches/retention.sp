@@ -16,9 +16,9 @@ XDUT CLK RST_N CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12
 .save @n.xdut.xsa0.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa1.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa2.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa3.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa4.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa5.xqpi.nsg13_lv_pmos[ids]
 .save @n.xdut.xsa6.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa7.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa8.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa9.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa10.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa11.xqpi.nsg13_lv_pmos[ids]
 .save @n.xdut.xsa12.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa13.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa14.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa15.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsar.xqpi.nsg13_lv_pmos[ids]
-.tran 1n {t_stop} 0 20u
+.tran 1n {t_stop} 0 200u
 
-* windows: idle with the clock stopped low, and the last tenth of the retention hold
+* windows: idle with the clock stopped low, and the last tenth of the 20 ms retention hold
 .param idle_from={t_idle+100n}
 .param idle_to={t_idle+290n}
 .param hold_from={t_sleep+(t_stop-t_sleep)*0.9}

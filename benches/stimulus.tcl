@@ -87,7 +87,7 @@ proc program {name} {
         }
         retention {
             lappend cycles reset idle idle idle {mark idle} {stop 300 low} idle {mark sleep} sleep \
-                {stop 2000000} idle
+                {stop 20000000} idle
         }
         default {
             fail "no program named '$name'"

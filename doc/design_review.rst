@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before any circuit existed, by reviewers who had only the specification
-and the plan. The first review reported the findings O1 to B5, the second the cases R1 to R4. Each row
+The plan was worked through twice before any circuit existed, with only the specification and the
+plan at hand, by taking concrete cases through it step by step. The first pass gave the findings O1 to
+B5, the second the cases R1 to R4. Each row
 gives the failing case, its severity, what the design does about it, and the bench or run that covers
 it now. Figures named here come from the runs listed in the README's results table.
 

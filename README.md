@@ -1,0 +1,115 @@
+# bailrail
+
+bailrail is a 16-word by 16-bit 6T SRAM hard macro on IHP SG13G2, built from sg13_lv transistors at
+1.2 V. Between bursts the array drops onto a 0.55 V retention pin (VRET) through PMOS headers and the
+periphery is gated off, so the memory keeps its data at a fraction of its idle leakage. It serves the
+register and scratch memories of a low-power accelerator. Every block is hand-written SPICE, the
+controller is SystemVerilog synthesised onto the kit's standard cells, and every bench simulates the
+whole circuit at transistor level in ngspice.
+
+```
+  CLK RST_N CE WE A[3:0] D[15:0] SLEEP                 VDD             VRET
+   |    |    |  |    |      |      |                     |                |
+ +-v----v----v--v----v------v------v------+     +--------v----------------v----+
+ | bailrail_ctrl (sg13g2_stdcell, VDDL)   | RET | headers   HA: VDD  -> VDDA   |
+ | input latches, WLEN WDEN SAE SAER,     |---->| break-    HR: VRET -> VDDA   |
+ | PRE_N from DONE, sleep and wake, READY | PON | before-   HP: VDD  -> VDDP   |
+ +--+-----------+-----------+-------------+---->| make      VDDP on MIM decap  |
+    | AL WLEN   | DL DLN    | PRE_N SAE ISO     +----------+----------+--------+
+    | CLAMP     | WDEN      | SAER RTOG               VDDA |     VDDP |
+ +--v---------+ |    +------v--------------+               |          |
+ | rowdec     | |    | precharge x16       |<--------------+          |
+ | + clamps   | |    +---------+-----------+                          |
+ | + replica  | |        BL BLB|                                      |
+ +--+----+----+ |    +---------v-----------+                          |
+    WL   WLR    +--->| array 16x16 in a    |                          |
+    +--------------->| dummy ring (VDDA)   |                          |
+                     +---------+-----------+                          |
+                     | writedrv x16        |                          |
+                     +---------+-----------+                          |
+                     | senseamp x16 and a  |<-------------------------+
+                     | replica (DONE)      |---> Q[15:0]
+                     +---------------------+
+```
+
+## Results
+
+Each figure is the worst over the corners and conditions of its row. All are tagged
+**schematic**: the cells are simulated from their SPICE with the kit's junction areas and estimated wire
+loads (no layout exists yet). Every figure comes from the run named in the last column.
+
+RESULTS_TABLE
+
+Rows that are not met, or not built yet, stand in `signoff/pending` with their reasons. CI prints that
+list.
+
+## Using it
+
+The project needs these tools on PATH: `signoff` (the project's sign-off; only a run that ends in
+SIGNOFF PASS is signed off), ngspice 45, Yosys with read_slang, tclsh with tcllib, GNU make, and
+python3 with pytest and matplotlib. The IHP SG13G2 kit must be under `$PDK_ROOT/ihp-sg13g2`.
+
+The main job writes a checkerboard into the full array at typical, reads it back interleaved with
+writes, sends the macro into retention with the clock stopped, wakes it and reads every bit. It prints
+the bit errors and writes `build/main/pattern_full.png`:
+
+    make main
+
+The tests:
+
+    make test
+
+`.ci/run` installs what it needs, builds everything, runs the tests and then `signoff run` on each
+configuration in `signoff/`.
+
+## Pins
+
+| Pin | Direction | Rail | Function |
+|---|---|---|---|
+| CLK | in | VDDL | 100 MHz clock |
+| RST_N | in | VDDL | asynchronous reset, active low, leaves the macro in retention |
+| CE, WE | in | VDDL | cycle request and write select |
+| A[3:0], D[15:0] | in | VDDL | address and write data |
+| SLEEP | in | VDDL | 1 enters retention, 0 wakes (the clock must run to wake) |
+| Q[15:0] | out | VDD | read data, held until the next read, low in retention |
+| READY | out | VDDL | high while the macro takes cycles |
+| VDD | supply | 1.08 to 1.32 V | active rail, headers, their drivers and the Q stage |
+| VDDL | supply | as VDD | controller rail, a pin of its own only to measure its power |
+| VRET | supply | 0.52 to 0.58 V | retention rail |
+| VSS | supply | 0 V | ground |
+
+## Operation
+
+All inputs go through latches that are open while CLK is low, so they are set up before the rising
+edge and may change right after it. A cycle is taken at a rising edge where CE and READY are both high.
+At that edge precharge stops and the addressed wordline opens for the high phase. On a write, WDEN pulls
+one bitline of each column low at the same time. At the falling edge the wordline closes, and on a read
+the 16 StrongARM amplifiers fire (SAE). A replica amplifier with a full input split fires on every taken
+cycle (SAER), and precharge restarts once its output (DONE) has turned and the replica wordline has
+fallen, so the precharge margin tracks the corner. The input latches reopen only once WDEN and the
+replica wordline are down. Q holds its value until the next read, so a write leaves it alone.
+
+An edge that takes SLEEP high enters retention at once: READY falls, CLAMP holds every wordline low,
+ISO drives Q low, PON turns HP off and RET starts the handover from HA to HR. The header drivers make
+that handover a self-timed break-before-make from the single level RET, so the clock may stop right
+after the sleep edge. An edge that takes SLEEP low turns HR off and HA and HP on. The next edge releases
+CLAMP and ISO and raises READY, and the edge after that takes the first cycle. Reset leaves the macro in
+retention, and it wakes through the same two edges.
+
+Power is taken from a settled transient as V times I at each of VDD, VDDL and VRET. A pin that sinks
+current counts as zero. The controller (VDDL) counts in idle and retention power and is left out of
+active power.
+
+## Tree
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one block a file; `array.spice` is written by `array.tcl`, the wire-load estimates are in `loads.tcl` |
+| `macro/` | the two tops, written by `tops.tcl` |
+| `rtl/`, `flow/` | the controller and its synthesis and SPICE writer (`make ctrl`) |
+| `benches/` | the ngspice decks, their measurement scripts, and `stimulus.tcl` with the inputs it writes to `stim/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` |
+| `doc/` | design review, design failures, wall time and plots |
+
+WALL_TIME
