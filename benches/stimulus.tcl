@@ -247,6 +247,18 @@ proc write_program {name} {
     }
     # VDDP floats behind HP while the macro is held in reset, so its start is given.
     lappend lines ".ic v(xdut.vddp)=0"
+    # the dummy ring holds a 0, so no cell starts balanced
+    if {$netlist eq "full"} {
+        set dummies {}
+        for {set i 0} {$i < 16} {incr i} { lappend dummies DB_$i DT_$i }
+        for {set i -1} {$i <= 16} {incr i} {
+            set tag [expr {$i < 0 ? "B" : $i}]
+            lappend dummies DL_$tag DR_$tag
+        }
+        foreach dummy $dummies {
+            lappend lines ".ic v(xdut.xarr.x[string tolower $dummy].q)=0 v(xdut.xarr.x[string tolower $dummy].qb)={vret}"
+        }
+    }
     lappend lines "" "* time marks, s"
     lappend lines ".param t_stop=[format %.6gn $stop]"
     foreach {mark time} $marks {

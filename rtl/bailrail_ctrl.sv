@@ -38,6 +38,8 @@ module bailrail_ctrl (
   assign DLN = ~DL;
 
   // clock gates
+  // A cycle also needs the latched copy of awake, so the edge that raises awake (inside its own
+  // high phase) takes no cycle even with CE held high.
   always_comb begin
     READY = awake && !sleep_l;
     take  = ce_l && READY && awake_l;
@@ -69,6 +71,8 @@ module bailrail_ctrl (
   end
 
   // sleep and wake
+  // The replica's latch loses its state while VDDP is off, so prime fires it once after the wake,
+  // before the first cycle, to bring DONE back in step with rtog.
   always_ff @(posedge CLK or negedge RST_N)
     if (!RST_N) begin
       awake  <= 1'b0;

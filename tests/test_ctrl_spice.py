@@ -220,8 +220,8 @@ def test_controller_build(kit, tmp_path):
 
     types = [words[-1] for words in instances.values()]
     assert len(types) < 200
-    assert types.count("sg13g2_dlhq_1") == 23
-    assert sum(kind.startswith("sg13g2_dfrbp") for kind in types) == 5
+    assert types.count("sg13g2_dlhq_1") == 24
+    assert sum(kind.startswith("sg13g2_dfrbp") for kind in types) == 6
     for words in instances.values():
         assert len(words) == len(kit_pins(kit, words[-1])) + 2, words
         assert words[-3:-1] == ["VDD", "VSS"], words

@@ -9,9 +9,28 @@ taken close to 20 minutes.
 Cause: ngspice caps its internal step at the print step when no maximum is given, and the decks asked
 for `.tran 20p`. Every step also solved about 1,800 PSP devices with reltol at 1e-4.
 Fix: the decks print at 1 ns and give the maximum step explicitly (20 ns for the pattern, wake, access
-and active benches, 20 us for the retention hold), and reltol is back at the default. The same 120 ns
-then took 58 s.
+and active benches, 200 us for the retention hold). The same 120 ns then took 107 s at reltol 1e-4
+and 58 s at the default, but the default failed to converge (next entry).
 Run: scratch runs of the pattern_crit deck at tt, 120 ns, four settings of step and reltol.
+
+## Timestep too small on the supply node
+
+Symptom: macro runs stopped with "Timestep too small ... trouble with node sup", during the wake (the
+wake deck at ss_cold, -20 C, at 36.3 ns, every time) and in the quiet retention hold (8 of the 10
+retention runs of the whole sign-off run of commit 37fab90, which used trapezoidal integration).
+Cause: two things. Trapezoidal integration rings on the stiff node inside each MIM capacitor (the kit
+puts 55 mohm in series with it) once the hold takes long steps. And with the default gmin the header
+turn-on did not converge at reltol 1e-3, nor with Gear at 1e-4.
+Fix: Gear integration, reltol 1e-4, gmin 1e-15 and itl4 100 for every bench (`[spice] options`).
+Run: the wake deck to 60 ns at ss_cold, -20 C, with six solver settings (only those with gmin 1e-15
+passed), and the whole sign-off run of commit 37fab90.
+
+With those settings two of ten retention runs still stopped (commit 0565610, sf_cold at 27 C at 25.4 ns
+into the wake, ff_hot at 85 C). The SR latches of the 17 amplifiers are symmetric, so they sat exactly
+balanced while VDDP ramped up on the wake, and the dummy cells started balanced at the operating point.
+The latch now has wider pull-ups on its holdb side, so it powers up with Q low, and every dummy cell
+starts holding a 0. The sf_cold run then went past the wake, where the unchanged deck stopped at
+25.4 ns every time, and neither a 100 pF capacitor on the supply nor maxord 2 had helped.
 
 ## Latch enable lost its WDEN term
 
@@ -47,3 +66,33 @@ Cause: the largest signed difference over the whole sweep picks up the region be
 point, where the difference takes the opposite lobe's sign by up to the read disturb.
 Fix: benches/snm.py splits the two curves at the metastable point and takes one lobe on each side.
 Run: scratch hold sweeps of the narrowed cell at 27 C, and tests/test_snm.py.
+
+## Sense amplifier sized for too small a split
+
+Symptom: an amplifier sized for 50 mV at 6 sigma (input pair 12/0.15 um) drew 108 fC from VDDP per
+read, about 1.8 pC for 17 amplifiers, and VDDP sagged to 0.54 V under a read burst.
+Cause: the 50 mV target was far below the split the array gives, since the wordline is open for the
+whole high phase and the bitline falls by hundreds of mV before SAE.
+Fix: the amplifier is sized for 6 sigma under about 100 mV (input pair 3/0.4 um), and the access bench
+reads the real split at column 15 before closing the budget.
+Run: tests/cases/blocks/senseamp_tb.sp at tt, and 40-sample offset runs of the amplifier at four
+corners (scratch).
+
+## Stale Q after a wake
+
+Symptom: the first wake bench reported a wake time of 177 ns.
+Cause: once ISO falls, a cycle before the first read, Q shows whatever the amplifiers' latches held
+when VDDP came back. The measure took the last time Q matched the expected word, which came from a
+later read of another row.
+Fix: the wake time is taken from the first time after the read's edge that every Q bit is within 10 %
+of its rail. Q before the first read after a wake is undefined, as the datasheet must say.
+Run: the whole sign-off run of commit 37fab90, wake at ss_cold.
+
+## Retention ratio at ff_hot, 85 C
+
+Symptom: retention power came to 41.8 % of idle power against the 35 % limit.
+Cause: the controller stays at 1.2 V in retention and leaks 0.69 uW there, 63 % of the retention power.
+Without VDDL the ratio is 21.5 %.
+Fix: none yet. Power-gating the 24 input latches, which hold nothing in retention, is the next step.
+The row stays pending with its figure.
+Run: the whole sign-off run of commit 37fab90, retention at ff_hot, 85 C.
