@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
 """Data-retention voltage: the rail at which the smaller hold SNM lobe of a bitcell closes."""
 
-import os
 import sys
-from pathlib import Path
 
-from snm import InputError, check_fresh, check_swing, lobes, read_table
+from snm import InputError, check_swing, curve_paths, lobes, read_table
 
 CURVES = ("drv_q.dat", "drv_qb.dat")
 
@@ -49,13 +47,7 @@ def retention_voltage(table):
 
 
 def main(arguments):
-    if len(arguments) == 2:
-        paths = arguments
-    elif not arguments and os.environ.get("SIGNOFF_DIR"):
-        paths = [Path(os.environ["SIGNOFF_DIR"], name) for name in CURVES]
-        check_fresh(paths, os.environ["SIGNOFF_DIR"])
-    else:
-        raise InputError("usage: drv.py [FORCED_Q_CURVES FORCED_QB_CURVES], or with SIGNOFF_DIR set to the run folder")
+    paths = curve_paths(arguments, "drv.py [FORCED_Q_CURVES FORCED_QB_CURVES]", CURVES)
     curves = [read_table(path, 3) for path in paths]
 
     # Near the DRV an inverter hardly swings, so only the top rail is checked for a live node

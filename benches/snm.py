@@ -105,14 +105,19 @@ def lobes(forced_q, forced_qb, names=("forced-Q curve", "forced-QB curve")):
     return above[split], below[split]
 
 
-def main(arguments):
+def curve_paths(arguments, usage, names=CURVES):
+    """The two curve files: given, or the run folder's own when signoff runs the script."""
     if len(arguments) == 2:
-        paths = arguments
-    elif not arguments and os.environ.get("SIGNOFF_DIR"):
-        paths = [Path(os.environ["SIGNOFF_DIR"], name) for name in CURVES]
+        return arguments
+    if not arguments and os.environ.get("SIGNOFF_DIR"):
+        paths = [Path(os.environ["SIGNOFF_DIR"], name) for name in names]
         check_fresh(paths, os.environ["SIGNOFF_DIR"])
-    else:
-        raise InputError("usage: snm.py [FORCED_Q_CURVE FORCED_QB_CURVE], or with SIGNOFF_DIR set to the run folder")
+        return paths
+    raise InputError(f"usage: {usage}, or with SIGNOFF_DIR set to the run folder")
+
+
+def main(arguments):
+    paths = curve_paths(arguments, "snm.py [FORCED_Q_CURVE FORCED_QB_CURVE]")
     curves = [read_table(path, 2) for path in paths]
     for rows, path in zip(curves, paths):
         check_swing(rows, path)

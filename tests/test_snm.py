@@ -1,6 +1,5 @@
 import bisect
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,15 +8,14 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "snm"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import snm  # noqa: E402
+from scripts import run_script  # noqa: E402
 
 
 def run(*files, env=None):
-    done = subprocess.run([sys.executable, ROOT / "benches" / "snm.py", *map(str, files)], capture_output=True, text=True,
-                          env=env, cwd=ROOT)
-    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
-    return done.returncode, {name: float(value) for name, value in figures.items()}, done.stderr
+    return run_script("snm.py", *files, env=env)
 
 
 def case(name):
