@@ -93,7 +93,8 @@ An edge that takes SLEEP high enters retention at once: READY falls, CLAMP holds
 ISO drives Q low, PON turns HP off and RET starts the handover from HA to HR. The header drivers make
 that handover a self-timed break-before-make from the single level RET, so the clock may stop right
 after the sleep edge. An edge that takes SLEEP low turns HR off and HA and HP on. The next edge releases
-CLAMP and ISO and raises READY, and the edge after that takes the first cycle. Reset leaves the macro in
+CLAMP and ISO and raises READY, and the edge after that takes the first cycle. The amplifiers' latches
+power up holding 0, so Q reads 0 from the release until the first read. Reset leaves the macro in
 retention, and it wakes through the same two edges.
 
 Power is taken from a settled transient as V times I at each of VDD, VDDL and VRET. A pin that sinks

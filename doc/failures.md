@@ -85,7 +85,8 @@ Cause: once ISO falls, a cycle before the first read, Q shows whatever the ampli
 when VDDP came back. The measure took the last time Q matched the expected word, which came from a
 later read of another row.
 Fix: the wake time is taken from the first time after the read's edge that every Q bit is within 10 %
-of its rail. Q before the first read after a wake is undefined, as the datasheet must say.
+of its rail. Since then the latches are also skewed to power up holding 0 (see the timestep entry
+above), so Q reads 0 between the release and the first read.
 Run: the whole sign-off run of commit 37fab90, wake at ss_cold.
 
 ## Retention ratio at ff_hot, 85 C
