@@ -38,7 +38,45 @@ Each figure is the worst over the corners and conditions of its row. All are tag
 **schematic**: the cells are simulated from their SPICE with the kit's junction areas and estimated wire
 loads (no layout exists yet). Every figure comes from the run named in the last column.
 
-RESULTS_TABLE
+Runs: **S1** is the whole `signoff run signoff/bailrail.toml` of commit 3e108f1, and **R1** is
+`signoff sim signoff/bailrail.toml retention` of commit 9b0652e (the retention bench ends inside its
+hold from that commit on). The circuit is the same in both.
+
+| Row | Limit | Worst figure | Where | Tag | Run | Status |
+|---|---|---|---|---|---|---|
+| Read access, clock to last Q bit | at most 8 ns | 6.99 ns | ss_cold, 1.08 V, 85 C | schematic | S1 | met |
+| Hold SNM at 0.52 V, mean - 3 sigma of 40 | at least 50 mV | 132.0 mV | fs_hot | schematic | S1 | met |
+| Read SNM at 1.08 V, mean - 3 sigma of 40 | at least 60 mV | 146.0 mV | fs_hot | schematic | S1 | met |
+| Write margin at 1.08 V, mean - 3 sigma of 40 | at least 100 mV | 149.2 mV | sf_cold | schematic | S1 | met |
+| Retention over idle power, 0.55 V, 27 and 85 C | at most 35 % | 47.6 % | sf_cold, 85 C | schematic | R1 | missed, pending |
+| Wake to first correct read | at most 50 ns | 35.6 ns | ss_cold, -20 C | schematic | S1 | met |
+| Bits wrong after the wake | 0 | 0 of 31 | ss_cold, -20 and 85 C | schematic | S1 | met |
+| Active power, checkerboard write and read | at most 200 uW | 145.8 uW | tt, 1.2 V, 27 C | schematic | S1 | met |
+| Model leakage against the transistors | within 25 % | not built | | model | | pending |
+| Full array, bits wrong (256 checked) | 0 | FULL_ERRORS | tt, both patterns | schematic | S1 | FULL_STATUS |
+| Critical row and column, bits wrong (31 checked) | 0 | 0 | all five corners, both patterns | schematic | S1 | met |
+| Controller bench, reset test, flow and slacks | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not built | | | | pending |
+| Worst DRV of 40 at 85 C (stretch) | at most 300 mV | 131.5 mV | tt, 85 C | schematic | S1 | met |
+| Hold SNM at 0.45 V (stretch) | at least 30 mV | HOLD045 | HOLD045_WHERE | schematic | S1 | HOLD045_STATUS |
+
+Other figures of the same runs, at their worst corner:
+
+| Figure | Value | Where | Run |
+|---|---|---|---|
+| Retention over idle power without VDDL | 22.9 % | fs_hot, 85 C | R1 |
+| HA, HP and Q-stage current from VDD in retention | 5.0, 2.1 and 4.4 nA | sf_cold, 85 C | R1 |
+| Current into VRET in retention (signed) | +222 nA | fs_hot, 85 C | R1 |
+| Current into VRET while awake (signed, the pin sinks) | -0.29 nA | sf_cold, 85 C | R1 |
+| Charge returned into VRET on entry | 1.12 pC | ss_cold | R1 |
+| VRET peak on entry | 552.6 mV | ff_hot, 27 C | R1 |
+| VDDP drift over the last decade of the 20 ms hold | 627 mV | ss_cold, 27 C (not settled) | R1 |
+| Precharge margin, column 15 resolved to PRE_N falling | 0.24 ns | ss_cold, -20 C | S1 |
+| Controller power in the active bench (left out of active power) | 141.1 uW | tt, 1.2 V, 27 C | S1 |
+| VDDA at the edge after the wake request | 99.99 % of VDD | ss_cold, -20 C | S1 |
+| VDDA against VRET at the end of the pattern hold | within 2 mV | every corner | S1 |
+
+The retention bench at ff_hot, 85 C stops with "Timestep too small" and gives no figure, and VDDP
+is still falling at the end of the hold at ss_cold, 27 C. Both are written in `doc/failures.md`.
 
 Rows that are not met, or not built yet, stand in `signoff/pending` with their reasons. CI prints that
 list.

@@ -89,11 +89,22 @@ of its rail. Since then the latches are also skewed to power up holding 0 (see t
 above), so Q reads 0 between the release and the first read.
 Run: the whole sign-off run of commit 37fab90, wake at ss_cold.
 
-## Retention ratio at ff_hot, 85 C
+## Retention ratio over 35 %
 
-Symptom: retention power came to 41.8 % of idle power against the 35 % limit.
-Cause: the controller stays at 1.2 V in retention and leaks 0.69 uW there, 63 % of the retention power.
-Without VDDL the ratio is 21.5 %.
-Fix: none yet. Power-gating the 24 input latches, which hold nothing in retention, is the next step.
-The row stays pending with its figure.
-Run: the whole sign-off run of commit 37fab90, retention at ff_hot, 85 C.
+Symptom: retention power came to 41.8 % of idle power at ff_hot, 85 C, against the 35 % limit. With
+the 20 ms hold the worst corner is sf_cold at 85 C with 47.6 %, and five of the nine corners that ran
+are over.
+Cause: the controller stays at 1.2 V in retention. At sf_cold, 85 C it leaks 0.21 uW there, 78 % of the
+retention power. Without VDDL the worst ratio is 22.9 % (fs_hot, 85 C).
+Fix: none yet (first attempt). Power-gating the 24 input latches, which hold nothing in retention, is
+the next step. The row stays pending with its figure.
+Run: the whole sign-off run of commit 37fab90 (ff_hot, 85 C), and `signoff sim signoff/bailrail.toml
+retention` at commit 9b0652e (every corner and temperature).
+
+## Retention run at ff_hot, 85 C stops
+
+Symptom: the retention bench at ff_hot, 85 C stops with "Timestep too small ... node sup" at 355.6 ns,
+just after the falling clock edge before the sleep edge, in every run since commit 0565610.
+Cause: not found yet. The latch skew that cured the wake stops did not help here.
+Fix: none yet. The row is pending for its ratio anyway, and the stop is named in its reason.
+Run: `signoff sim signoff/bailrail.toml retention` at commit 9b0652e.
