@@ -39,8 +39,8 @@ XSPA hnor  setr  VDDP VDDP sg13_lv_pmos w=0.8u l=0.13u
 XSPB hold  holdb hnor VDDP sg13_lv_pmos w=0.8u l=0.13u
 XSNA hold  setr  VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XSNB hold  holdb VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-* holdb's pull-ups are wider, so the latch powers up with Q low. A symmetric latch sits
-* metastable while VDDP ramps on a wake, which also stalls the simulator.
+* holdb's pull-ups are wider, so the latch powers up the same way on every wake. A symmetric
+* latch sits metastable while VDDP ramps, which also stalls the simulator.
 XRPA hbnor setl  VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
 XRPB holdb hold  hbnor VDDP sg13_lv_pmos w=1.2u l=0.13u
 XRNA holdb setl  VSS VSS sg13_lv_nmos w=0.4u l=0.13u

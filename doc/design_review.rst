@@ -133,8 +133,9 @@ All four cases held for the plan as it stood. The design now handles each of the
      - The controller stays at 1.2 V in retention. Leaving VDDL out of both sides of the ratio hides
        its leakage.
      - VDDL counts in both idle and retention power, and is left out of active power only.
-     - retention prints ratio_pct with VDDL and ratio_without_vddl_pct for comparison. The latches
-       are not power-gated yet. Their share is in the results.
+     - retention prints ratio_pct with VDDL and ratio_without_vddl_pct for comparison. The case
+       held: the worst ratio is 47.6 % with VDDL and 22.9 % without (run R1), so the row is open in
+       signoff/pending until the input latches are power-gated.
    * - R3
      - high
      - Firing every amplifier on every cycle, as precharge needs DONE after writes too, overwrites Q

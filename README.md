@@ -38,9 +38,10 @@ Each figure is the worst over the corners and conditions of its row. All are tag
 **schematic**: the cells are simulated from their SPICE with the kit's junction areas and estimated wire
 loads (no layout exists yet). Every figure comes from the run named in the last column.
 
-Runs: **S1** is the whole `signoff run signoff/bailrail.toml` of commit 3e108f1, and **R1** is
+Runs: **S1** is the whole `signoff run signoff/bailrail.toml` of commit 3e108f1, **R1** is
 `signoff sim signoff/bailrail.toml retention` of commit 9b0652e (the retention bench ends inside its
-hold from that commit on). The circuit is the same in both.
+hold from that commit on), and **C1** is `.ci/run` of commit 2d1e56b in a fresh clone. The circuit is
+the same in all three, and the retention figures of C1 equal those of R1.
 
 | Row | Limit | Worst figure | Where | Tag | Run | Status |
 |---|---|---|---|---|---|---|
@@ -57,7 +58,12 @@ hold from that commit on). The circuit is the same in both.
 | Critical row and column, bits wrong (31 checked) | 0 | 0 | all five corners, both patterns | schematic | S1 | met |
 | Controller bench, reset test, flow and slacks | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not built | | | | pending |
 | Worst DRV of 40 at 85 C (stretch) | at most 300 mV | 131.5 mV | tt, 85 C | schematic | S1 | met |
-| Hold SNM at 0.45 V (stretch) | at least 30 mV | HOLD045 | HOLD045_WHERE | schematic | S1 | HOLD045_STATUS |
+| Hold SNM at 0.45 V (stretch) | at least 30 mV | not run | | | | listed in `signoff/pending` |
+
+![Full array at tt: writes, interleaved reads and writes, the sleep edge with VDDA falling to VRET, and the wake with every row read back](doc/plots/pattern_full.png)
+
+The plot is the full array at tt with the checkerboard (run S1, pattern_full, pat = 0), drawn by
+`benches/plot_waves.py`. Q0 to Q3 are offset by 1.4 V each.
 
 Other figures of the same runs, at their worst corner:
 
@@ -131,9 +137,9 @@ An edge that takes SLEEP high enters retention at once: READY falls, CLAMP holds
 ISO drives Q low, PON turns HP off and RET starts the handover from HA to HR. The header drivers make
 that handover a self-timed break-before-make from the single level RET, so the clock may stop right
 after the sleep edge. An edge that takes SLEEP low turns HR off and HA and HP on. The next edge releases
-CLAMP and ISO and raises READY, and the edge after that takes the first cycle. The amplifiers' latches
-power up holding 0, so Q reads 0 from the release until the first read. Reset leaves the macro in
-retention, and it wakes through the same two edges.
+CLAMP and ISO and raises READY, and the edge after that takes the first cycle. Q is not defined between
+the release and the first read (the amplifiers' latches are skewed, and in run S1 at tt every bit read 1
+there). Reset leaves the macro in retention, and it wakes through the same two edges.
 
 Power is taken from a settled transient as V times I at each of VDD, VDDL and VRET. A pin that sinks
 current counts as zero. The controller (VDDL) counts in idle and retention power and is left out of
@@ -151,4 +157,11 @@ active power.
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
 | `doc/` | design review, design failures, wall time and plots |
 
-WALL_TIME
+## Wall time
+
+`doc/walltime.md` tabulates the wall time of every bench and corner of run C1, written by
+`doc/walltime.tcl`. The whole CI run took WALL_TOTAL on 8 cores, well over the 30-minute aim. The
+full-array benches dominate: pattern_full takes about an hour for each pattern and active about 40
+minutes, since each step solves about 3,900 PSP devices at reltol 1e-4. The ten critical pattern runs
+come next at 15 to 20 minutes each. A shorter pattern program, the full array only for the
+checkerboard's retention and read-back, and a leaner controller netlist would cut it most.

@@ -28,7 +28,7 @@ passed), and the whole sign-off run of commit 37fab90.
 With those settings two of ten retention runs still stopped (commit 0565610, sf_cold at 27 C at 25.4 ns
 into the wake, ff_hot at 85 C). The SR latches of the 17 amplifiers are symmetric, so they sat exactly
 balanced while VDDP ramped up on the wake, and the dummy cells started balanced at the operating point.
-The latch now has wider pull-ups on its holdb side, so it powers up with Q low, and every dummy cell
+The latch now has wider pull-ups on its holdb side, so it powers up the same way every time, and every dummy cell
 starts holding a 0. The sf_cold run then went past the wake, where the unchanged deck stopped at
 25.4 ns every time, and neither a 100 pF capacitor on the supply nor maxord 2 had helped.
 
@@ -85,8 +85,9 @@ Cause: once ISO falls, a cycle before the first read, Q shows whatever the ampli
 when VDDP came back. The measure took the last time Q matched the expected word, which came from a
 later read of another row.
 Fix: the wake time is taken from the first time after the read's edge that every Q bit is within 10 %
-of its rail. Since then the latches are also skewed to power up holding 0 (see the timestep entry
-above), so Q reads 0 between the release and the first read.
+of its rail. Since then the latches are also skewed (see the timestep entry above), so they power up
+the same way every time, but Q is still not defined before the first read (in the full pattern run at
+tt every bit read 1 there).
 Run: the whole sign-off run of commit 37fab90, wake at ss_cold.
 
 ## Retention ratio over 35 %
