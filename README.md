@@ -54,7 +54,7 @@ the same in all three, and the retention figures of C1 equal those of R1.
 | Bits wrong after the wake | 0 | 0 of 31 | ss_cold, -20 and 85 C | schematic | S1 | met |
 | Active power, checkerboard write and read | at most 200 uW | 145.8 uW | tt, 1.2 V, 27 C | schematic | S1 | met |
 | Model leakage against the transistors | within 25 % | not built | | model | | pending |
-| Full array, bits wrong (256 checked) | 0 | FULL_ERRORS | tt, both patterns | schematic | S1 | FULL_STATUS |
+| Full array, bits wrong (256 checked) | 0 | 0 of 256 in each pattern | tt, both patterns | schematic | C1 | met |
 | Critical row and column, bits wrong (31 checked) | 0 | 0 | all five corners, both patterns | schematic | S1 | met |
 | Controller bench, reset test, flow and slacks | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not built | | | | pending |
 | Worst DRV of 40 at 85 C (stretch) | at most 300 mV | 131.5 mV | tt, 85 C | schematic | S1 | met |
@@ -160,8 +160,8 @@ active power.
 ## Wall time
 
 `doc/walltime.md` tabulates the wall time of every bench and corner of run C1, written by
-`doc/walltime.tcl`. The whole CI run took WALL_TOTAL on 8 cores, well over the 30-minute aim. The
+`doc/walltime.tcl`. The whole CI run took 98 minutes on 8 cores (signoff alone 97 minutes), well over the 30-minute aim. The
 full-array benches dominate: pattern_full takes about an hour for each pattern and active about 40
-minutes, since each step solves about 3,900 PSP devices at reltol 1e-4. The ten critical pattern runs
+minutes, since each step solves about 3,500 PSP transistors (an estimate from the netlists) at reltol 1e-4. The ten critical pattern runs
 come next at 15 to 20 minutes each. A shorter pattern program, the full array only for the
 checkerboard's retention and read-back, and a leaner controller netlist would cut it most.
