@@ -161,7 +161,7 @@ active power.
 
 `doc/walltime.md` tabulates the wall time of every bench and corner of run C1, written by
 `doc/walltime.tcl`. The whole CI run took 98 minutes on 8 cores (signoff alone 97 minutes), well over the 30-minute aim. The
-full-array benches dominate: pattern_full takes about an hour for each pattern and active about 40
+full-array benches dominate: pattern_full took 55 and 89 minutes for its two patterns and active 40
 minutes, since each step solves about 3,500 PSP transistors (an estimate from the netlists) at reltol 1e-4. The ten critical pattern runs
 come next at 15 to 20 minutes each. A shorter pattern program, the full array only for the
 checkerboard's retention and read-back, and a leaner controller netlist would cut it most.
