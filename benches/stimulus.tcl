@@ -8,6 +8,7 @@
 # marks) and NAME.checks (the expected bit at each sample, read by benches/bitcheck.py).
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here .. cells loads.tcl]
 
 # timing, ns
 set period 10.0
@@ -256,14 +257,9 @@ proc write_program {name} {
     lappend lines ".ic v(xdut.vddp)=0"
     # the dummy ring holds a 0, so no cell starts balanced
     if {$netlist eq "full"} {
-        set dummies {}
-        for {set i 0} {$i < 16} {incr i} { lappend dummies DB_$i DT_$i }
-        for {set i -1} {$i <= 16} {incr i} {
-            set tag [expr {$i < 0 ? "B" : $i}]
-            lappend dummies DL_$tag DR_$tag
-        }
-        foreach dummy $dummies {
-            lappend lines ".ic v(xdut.xarr.x[string tolower $dummy].q)=0 v(xdut.xarr.x[string tolower $dummy].qb)={vret}"
+        foreach cell [loads::ring_cells] {
+            set dummy [string tolower [lindex $cell 0]]
+            lappend lines ".ic v(xdut.xarr.x$dummy.q)=0 v(xdut.xarr.x$dummy.qb)={vret}"
         }
     }
     lappend lines "" "* time marks, s"

@@ -28,17 +28,11 @@ for {set r 0} {$r < 16} {incr r} {
     }
 }
 
-# The dummy rows sit on the real bitlines, the dummy columns on their own pair held at VDDA.
 lappend lines ""
 lappend lines "* dummy ring, wordlines at VSS"
-for {set c 0} {$c < 16} {incr c} {
-    lappend lines "XDB_$c BL$c BLB$c VSS VDDA VSS bitcell"
-    lappend lines "XDT_$c BL$c BLB$c VSS VDDA VSS bitcell"
-}
-for {set r -1} {$r <= 16} {incr r} {
-    set tag [expr {$r < 0 ? "B" : $r}]
-    lappend lines "XDL_$tag VDDA VDDA VSS VDDA VSS bitcell"
-    lappend lines "XDR_$tag VDDA VDDA VSS VDDA VSS bitcell"
+foreach cell [loads::ring_cells] {
+    lassign $cell name bitline bitline_bar
+    lappend lines "X$name $bitline $bitline_bar VSS VDDA VSS bitcell"
 }
 
 lappend lines ""

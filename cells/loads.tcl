@@ -28,3 +28,17 @@ namespace eval loads {
 proc loads::ff {value} {
     return [format %.2ff $value]
 }
+
+# The dummy ring, as {name bitline bitline_bar}. The dummy rows sit on the real bitlines, the dummy
+# columns on their own pair held at VDDA. Row -1 is tagged B.
+proc loads::ring_cells {} {
+    set cells {}
+    for {set c 0} {$c < 16} {incr c} {
+        lappend cells [list DB_$c BL$c BLB$c] [list DT_$c BL$c BLB$c]
+    }
+    for {set r -1} {$r <= 16} {incr r} {
+        set tag [expr {$r < 0 ? "B" : $r}]
+        lappend cells [list DL_$tag VDDA VDDA] [list DR_$tag VDDA VDDA]
+    }
+    return $cells
+}
