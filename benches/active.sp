@@ -14,7 +14,7 @@ XDUT CLK RST_N CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12
 .save v(sup) i(vidd) i(viddl) v(vret_src) i(viret)
 .tran 1n {t_stop} 0 20n
 
-* Power over 16 write and read pairs. The controller's VDDL is left out, and a retention pin that
+* Power over four write and read pairs, each write flipping its row. The controller's VDDL is left out, and a retention pin that
 * sinks current counts as zero.
 .meas tran p_vdd avg par('v(sup)*i(vidd)') from={t_start} to={t_end}
 .meas tran p_vret avg par('v(vret_src)*i(viret)') from={t_start} to={t_end}

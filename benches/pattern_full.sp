@@ -11,7 +11,7 @@ XDUT CLK RST_N CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 READY VDD VDDL VRET 0 bailrail
 
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-.save v(xdut.vdda) v(vret) v(clk)
+.save v(xdut.vdda) v(vret) v(clk) v(vdd)
 .tran 1n {t_stop} 0 20n
 
 * retention rail reached before the wake
@@ -19,8 +19,13 @@ XDUT CLK RST_N CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12
 .meas tran vret_end find v(vret) at={t_wake-30n}
 .meas tran vdda_hold_mv param='(vdda_end-vret_end)*1000'
 
+* VDDA above VDD anywhere in the run
+.meas tran vdda_over_vdd_mv max par('(v(xdut.vdda)-v(vdd))*1000')
+
 .control
+* quit ends the batch run here, so the transient is not run a second time
 run
 wrdata waves.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.vdda) v(vret)
+quit
 .endc
 .end

@@ -11,8 +11,8 @@
 XDUT CLK RST_N CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 READY VDD VDDL VRET 0 bailrail
 
-.save v(sup) i(vidd) i(viddl) v(vret_src) i(viret) v(vret) v(xdut.vdda) v(xdut.vddp)
-.save @n.xdut.xhdr.xha.nsg13_lv_pmos[ids] @n.xdut.xhdr.xhp.nsg13_lv_pmos[ids]
+.save v(vdd) v(sup) i(vidd) i(viddl) v(vret_src) i(viret) v(vret) v(xdut.vdda) v(xdut.vddp) v(xdut.vddc)
+.save @n.xdut.xhdr.xha.nsg13_lv_pmos[ids] @n.xdut.xhdr.xhp.nsg13_lv_pmos[ids] @n.xdut.xhdr.xhc.nsg13_lv_pmos[ids]
 .save @n.xdut.xsa0.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa1.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa2.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa3.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa4.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa5.xqpi.nsg13_lv_pmos[ids]
 .save @n.xdut.xsa6.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa7.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa8.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa9.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa10.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa11.xqpi.nsg13_lv_pmos[ids]
 .save @n.xdut.xsa12.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa13.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa14.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsa15.xqpi.nsg13_lv_pmos[ids] @n.xdut.xsar.xqpi.nsg13_lv_pmos[ids]
@@ -24,6 +24,12 @@ XDUT CLK RST_N CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12
 .param hold_from={t_sleep+(t_stop-t_sleep)*0.9}
 .param hold_to={t_stop-20n}
 .param decade_from={t_sleep+(t_stop-t_sleep)*0.1}
+
+* Time points through the idle window. The clock is stopped there, so the solver would otherwise
+* step across the whole window.
+VIDLEMARK idle_mark 0 PWL(0 0 {idle_from} 0 {idle_from+20n} 0 {idle_from+40n} 0 {idle_from+60n} 0
++ {idle_from+80n} 0 {idle_from+100n} 0 {idle_from+120n} 0 {idle_from+140n} 0 {idle_from+160n} 0 {idle_to} 0)
+RIDLEMARK idle_mark 0 1k
 
 * idle power at 1.2 V, controller included
 .meas tran pi_vdd avg par('v(sup)*i(vidd)') from={idle_from} to={idle_to}
@@ -41,6 +47,9 @@ XDUT CLK RST_N CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12
 .meas tran i_ha_na param='-i_ha*1e9'
 .meas tran i_hp avg @n.xdut.xhdr.xhp.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
 .meas tran i_hp_na param='-i_hp*1e9'
+.meas tran i_hc avg @n.xdut.xhdr.xhc.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
+.meas tran i_hc_na param='-i_hc*1e9'
+.meas tran i_vddl_na avg par('i(viddl)*1e9') from={hold_from} to={hold_to}
 * the 17 output stages on VDD (Q and DONE), through their ISO devices
 .meas tran i_q_xsa0 avg @n.xdut.xsa0.xqpi.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
 .meas tran i_q_xsa1 avg @n.xdut.xsa1.xqpi.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
@@ -67,12 +76,17 @@ XDUT CLK RST_N CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12
 .meas tran ratio_pct param='100*p_ret_nw/p_idle_nw'
 .meas tran ratio_without_vddl_pct param='100*(pr_vdd+max(pr_vret,0))/(pi_vdd+max(pi_vret,0))'
 
-* VDDP floats in retention; its drift over the last decade of the hold shows it has settled.
+* VDDP and VDDC are discharged in retention; their drift over the last decade shows they have settled.
 .meas tran vddp_decade find v(xdut.vddp) at={decade_from}
 .meas tran vddp_end find v(xdut.vddp) at={hold_to}
 .meas tran vddp_mv param='vddp_end*1000'
 .meas tran vddp_drift_mv param='abs(vddp_end-vddp_decade)*1000'
+.meas tran vddc_decade find v(xdut.vddc) at={decade_from}
+.meas tran vddc_end find v(xdut.vddc) at={hold_to}
+.meas tran vddc_mv param='vddc_end*1000'
+.meas tran vddc_drift_mv param='abs(vddc_end-vddc_decade)*1000'
 .meas tran vdda_mv find par('v(xdut.vdda)*1000') at={hold_to}
+.meas tran vdda_over_vdd_mv max par('(v(xdut.vdda)-v(vdd))*1000')
 
 * entry: charge returned into VRET and its peak
 .meas tran q_return integ par('min(i(viret),0)') from={t_sleep} to={t_sleep+20u}

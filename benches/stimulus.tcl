@@ -67,8 +67,15 @@ proc program {name} {
             for {set row 0} {$row < 4} {incr row} {
                 lappend cycles [list read $row pre] [list write [expr {$row + 1}] P]
             }
+            # writes followed by a read of the next row, which holds the opposite word
+            for {set row 8} {$row < 12} {incr row 2} {
+                lappend cycles [list write $row P] [list read [expr {$row + 1}] pre]
+            }
             lappend cycles idle {mark sleep} sleep {stop 3000} wake idle {mark wake}
-            for {set row 0} {$row < 16} {incr row} { lappend cycles [list read $row wake] }
+            for {set row 0} {$row < 16} {incr row} {
+                if {$row == 15} { lappend cycles {mark last} }
+                lappend cycles [list read $row wake]
+            }
             lappend cycles idle idle
         }
         wake {
@@ -81,9 +88,11 @@ proc program {name} {
                 {write 15 N} {mark second} {read 15 pre} idle idle
         }
         active {
-            lappend cycles reset idle idle idle {mark start}
-            for {set row 0} {$row < 16} {incr row} {
-                lappend cycles [list write $row N] [list read $row pre]
+            # two pairs to settle, then the measured window of four pairs
+            lappend cycles reset idle idle
+            for {set row 0} {$row < 6} {incr row} {
+                if {$row == 2} { lappend cycles {mark start} }
+                lappend cycles [list write $row P] [list read $row pre]
             }
             lappend cycles {mark end} idle
         }
@@ -253,8 +262,8 @@ proc write_program {name} {
             lappend lines ".ic v([cell_node $netlist $row $bit q])=[bit_expression $base vret] v([cell_node $netlist $row $bit qb])=[bit_expression [expr {1 - $base}] vret]"
         }
     }
-    # VDDP floats behind HP while the macro is held in reset, so its start is given.
-    lappend lines ".ic v(xdut.vddp)=0"
+    # the switched rails start discharged, as the macro is held in reset
+    lappend lines ".ic v(xdut.vddp)=0 v(xdut.vddc)=0"
     # the dummy ring holds a 0, so no cell starts balanced
     if {$netlist eq "full"} {
         foreach cell [loads::ring_cells] {

@@ -1,5 +1,5 @@
-* headers: array rail VDDA from VDD or VRET, periphery rail VDDP from VDD
-.subckt headers VDD VRET VDDA VDDP RET PON VSS
+* headers: array rail VDDA from VDD or VRET, periphery rail VDDP from VDD, controller rail VDDC from VDDL
+.subckt headers VDD VDDL VRET VDDA VDDP VDDC RET PON VSS
 
 * HA, sized for the 0.3 mA precharge peak, long L against off-current
 XHA VDDA ha_gate VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
@@ -17,7 +17,24 @@ XCP2 VDDP VSS cap_cmim w=18u l=18u
 XCP3 VDDP VSS cap_cmim w=18u l=18u
 XCP4 VDDP VSS cap_cmim w=18u l=18u
 
-* HP driver
+* HC, the gated controller's rail, switched with HP from the same gate
+* Long L keeps its off-current small, and the width keeps the controller's average current (about
+* 0.1 mA) under a 30 mV drop, with its decoupling taking the edges.
+XHC VDDC hp_gate VDDL VDDL sg13_lv_pmos w=16u l=0.5u ng=4
+
+* VDDC decoupling, 4 x 0.49 pF
+XCC1 VDDC VSS cap_cmim w=18u l=18u
+XCC2 VDDC VSS cap_cmim w=18u l=18u
+XCC3 VDDC VSS cap_cmim w=18u l=18u
+XCC4 VDDC VSS cap_cmim w=18u l=18u
+
+* rail discharge in retention
+* VDDP and VDDC are pulled to VSS rather than left to drift, so retention current is steady within
+* a microsecond instead of the tens of milliseconds a floating rail takes at ss_cold.
+XDP VDDP RET VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XDC VDDC RET VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+
+* HP and HC driver
 XPNP hp_gate PON VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPNN hp_gate PON VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 

@@ -82,14 +82,16 @@ Findings of the first review
    * - B2
      - high
      - Retention read within a few hundred cycles of entry, while VDDP still floats down.
-     - The retention bench holds 2 ms with the clock stopped.
-     - retention prints vddp_mv and vddp_drift_mv (the change over the last decade of the hold).
-       The recorded comparison with the gated operating point at ss_cold comes with the corner work.
+     - The retention bench holds 20 ms with the clock stopped. VDDP did not settle in that time at
+       ss_cold, 27 C, so VDDP and the gated controller's rail VDDC are now pulled to VSS in
+       retention by small long-channel NMOS devices on RET.
+     - retention prints vddp_mv, vddc_mv and their drift over the last decade of the hold, at every
+       corner and both temperatures. Covered now.
    * - B3
      - high
      - The locked rows need the full array at every corner. No run was timed.
      - The critical netlist reduces 225 cells to their loads. The controller is 69 cells.
-     - The wall-time table in the README, from one whole CI run. Covered now.
+     - The wall-time table in doc/walltime.md, from one whole CI run. Covered now.
    * - B4
      - medium
      - read_snm at fs_hot or ff_hot, 1.08 V, 85 C, with the sampling error of a sigma from 40

@@ -1,4 +1,4 @@
-# Synthesis of bailrail_ctrl onto sg13g2_stdcell, run as: yosys -c flow/ctrl_synth.tcl
+# Synthesis of one controller module (CTRL_TOP, bailrail_ctrl or bailrail_wake) onto sg13g2_stdcell, run as: yosys -c flow/ctrl_synth.tcl
 yosys -import
 
 proc env_or {name default} {
@@ -14,7 +14,8 @@ if {![info exists ::env(PDK_ROOT)]} {
 set stdcell $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 set liberty [env_or CTRL_LIBERTY $stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib]
 set kit_spice [env_or CTRL_KIT_SPICE $stdcell/spice/sg13g2_stdcell.spice]
-set rtl [env_or CTRL_RTL rtl/bailrail_ctrl.sv]
+set top [env_or CTRL_TOP bailrail_ctrl]
+set rtl [env_or CTRL_RTL rtl/$top.sv]
 set out [env_or CTRL_BUILD build/ctrl]
 foreach path [list $liberty $kit_spice $rtl] {
     if {![file readable $path]} {
@@ -52,14 +53,14 @@ foreach cell $dont_use {
 # read and elaborate
 read_liberty -lib $liberty
 read_slang $rtl
-hierarchy -check -top bailrail_ctrl
+hierarchy -check -top $top
 
 # generic synthesis
 # The check inside synth sees a loop from the latches through WDEN back to their own enable. It
 # is cut by CLK, which is low whenever the latches are open and high whenever WDEN is, so that
 # warning is logged as a plain message.
-logger -nowarn {found logic loop in module bailrail_ctrl}
-synth -top bailrail_ctrl -flatten -noabc
+logger -nowarn "found logic loop in module $top"
+synth -top $top -flatten -noabc
 
 # latches and flops
 dfflegalize -cell {$_DLATCH_P_} 01 -cell {$_DFF_PN0_} 01
@@ -85,6 +86,6 @@ opt_clean -purge
 check -assert
 
 # results
-tee -o $out/bailrail_ctrl.stat stat -liberty $liberty
-write_json $out/bailrail_ctrl.json
-write_verilog -noattr $out/bailrail_ctrl.v
+tee -o $out/$top.stat stat -liberty $liberty
+write_json $out/$top.json
+write_verilog -noattr $out/$top.v

@@ -218,25 +218,28 @@ def test_headers_break_before_make(headers):
 
 
 def test_headers_wake(headers):
-    report(f"headers at {headers['temp']} C, wake to 2 % of VDD (s)", headers, ["t_wake_vdda", "t_wake_vddp"])
-    assert headers["t_wake_vdda"] <= 10e-9, f"VDDA takes {headers['t_wake_vdda']*1e9:.2f} ns to wake"
-    assert headers["t_wake_vddp"] <= 10e-9, f"VDDP takes {headers['t_wake_vddp']*1e9:.2f} ns to wake"
+    report(f"headers at {headers['temp']} C, wake to 2 % of VDD (s)", headers,
+           ["t_wake_vdda", "t_wake_vddp", "t_wake_vddc"])
+    for rail in ("vdda", "vddp", "vddc"):
+        took = headers[f"t_wake_{rail}"]
+        assert took <= 10e-9, f"{rail.upper()} takes {took*1e9:.2f} ns to wake"
 
 
 def test_headers_active_load(headers):
     report(f"headers at {headers['temp']} C, active rails (V)", headers,
-           ["vdda_min", "vdda_before_edge", "vddp_min", "vddp_before_edge"])
-    for name in ("vdda_before_edge", "vddp_before_edge"):
+           ["vdda_min", "vdda_before_edge", "vddp_min", "vddp_before_edge", "vddc_min", "vddc_before_edge"])
+    for name in ("vdda_before_edge", "vddp_before_edge", "vddc_before_edge"):
         assert headers[name] >= 0.98 * VDD, f"{name} = {headers[name]:.3f} V, not within 2 % of VDD"
-    for name in ("vdda_min", "vddp_min"):
+    for name in ("vdda_min", "vddp_min", "vddc_min"):
         assert headers[name] >= 0.9 * VDD, f"{name} = {headers[name]:.3f} V droops more than 10 %"
 
 
 def test_headers_retention(headers):
     report(f"headers at {headers['temp']} C, retention (A, V, C)", headers,
-           ["i_ha_off", "i_hp_off", "i_hr_ret", "vdda_above_vret", "q_return"])
+           ["i_ha_off", "i_hp_off", "i_hc_off", "i_hr_ret", "vdda_above_vret", "q_return"])
     assert abs(headers["vdda_above_vret"]) <= 0.01, (
         f"VDDA sits {headers['vdda_above_vret']*1e3:.1f} mV from VRET 2.3 us after entry")
     if headers["temp"] == 27:
         assert headers["i_ha_off"] <= 1e-9, f"HA leaks {headers['i_ha_off']*1e9:.2f} nA"
         assert headers["i_hp_off"] <= 1e-9, f"HP leaks {headers['i_hp_off']*1e9:.2f} nA"
+        assert headers["i_hc_off"] <= 1e-9, f"HC leaks {headers['i_hc_off']*1e9:.2f} nA"

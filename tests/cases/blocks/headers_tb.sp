@@ -16,8 +16,9 @@ VIRET vret vret_hdr 0
 XCA vdda 0 cparasitic c=1p
 RLKA vdda 0 60meg
 
-* periphery rail leakage
+* periphery and controller rail leakage
 RLKP vddp 0 10meg
+RLKC vddc 0 10meg
 
 * start in retention, wake at 1 us, sleep again at 1.15 us
 VRET_IN ret_in 0 pwl(0 {vdd} 1u {vdd} 1.0002u 0 1.15u 0 1.1502u {vdd})
@@ -29,14 +30,15 @@ RPON pon_in pon 1k
 * VDDA gives 0.45 pC to the bitline precharge and VDDP 0.3 pC (30 uA average) each 10 ns
 IPRE vdda 0 pulse(0 0.3m 1.02u 1.5n 1.5n 1p 10n 10)
 IPER vddp 0 pulse(0 0.6m 1.02u 0.5n 0.5n 1p 10n 10)
+ICTL vddc 0 pulse(0 0.6m 1.02u 0.5n 0.5n 1p 10n 10)
 
-XHDR vdd vret_hdr vdda vddp ret pon 0 headers
+XHDR vdd vdd vret_hdr vdda vddp vddc ret pon 0 headers
 
-.ic v(vdda)={vret} v(vddp)=0 v(xhdr.ha_gate)={vdd} v(xhdr.hr_gate)=0 v(xhdr.hp_gate)={vdd} v(xhdr.ret_n)=0
+.ic v(vdda)={vret} v(vddp)=0 v(vddc)=0 v(xhdr.ha_gate)={vdd} v(xhdr.hr_gate)=0 v(xhdr.hp_gate)={vdd} v(xhdr.ret_n)=0
 + v(xhdr.ha_s)={vdd} v(xhdr.hr_s)=0
 
-.save v(vdda) v(vddp) v(vret) v(ret) v(pon) v(xhdr.ha_gate) v(xhdr.hr_gate) i(viret)
-.save @n.xhdr.xha.nsg13_lv_pmos[ids] @n.xhdr.xhr.nsg13_lv_pmos[ids] @n.xhdr.xhp.nsg13_lv_pmos[ids]
+.save v(vdda) v(vddp) v(vddc) v(vret) v(ret) v(pon) v(xhdr.ha_gate) v(xhdr.hr_gate) i(viret)
+.save @n.xhdr.xha.nsg13_lv_pmos[ids] @n.xhdr.xhr.nsg13_lv_pmos[ids] @n.xhdr.xhp.nsg13_lv_pmos[ids] @n.xhdr.xhc.nsg13_lv_pmos[ids]
 .tran 0.1n 3.5u
 
 * A header counts as on once its gate is 250 mV inside its source rail. For HR on entry that
@@ -47,21 +49,26 @@ XHDR vdd vret_hdr vdda vddp ret pon 0 headers
 * wake, from the control pin at 50 % to 2 % of VDD
 .meas tran t_wake_vdda TRIG v(ret) VAL={vdd/2} FALL=1 TD=0.99u TARG v(vdda) VAL={0.98*vdd} RISE=1 TD=0.99u
 .meas tran t_wake_vddp TRIG v(pon) VAL={vdd/2} RISE=1 TD=0.99u TARG v(vddp) VAL={0.98*vdd} RISE=1 TD=0.99u
+.meas tran t_wake_vddc TRIG v(pon) VAL={vdd/2} RISE=1 TD=0.99u TARG v(vddc) VAL={0.98*vdd} RISE=1 TD=0.99u
 
 * active loads
 .meas tran vdda_min MIN v(vdda) FROM=1.02u TO=1.12u
 .meas tran vddp_min MIN v(vddp) FROM=1.02u TO=1.12u
+.meas tran vddc_min MIN v(vddc) FROM=1.02u TO=1.12u
 .meas tran vdda_before_edge FIND v(vdda) AT=1.1199u
 .meas tran vddp_before_edge FIND v(vddp) AT=1.1199u
+.meas tran vddc_before_edge FIND v(vddc) AT=1.1199u
 
 .control
 run
 let iha = abs(@n.xhdr.xha.nsg13_lv_pmos[ids])
 let ihr = abs(@n.xhdr.xhr.nsg13_lv_pmos[ids])
 let ihp = abs(@n.xhdr.xhp.nsg13_lv_pmos[ids])
+let ihc = abs(@n.xhdr.xhc.nsg13_lv_pmos[ids])
 let shoot = (iha + ihr - abs(iha - ihr)) / 2
 meas tran i_ha_off AVG iha FROM=0.8u TO=1u
 meas tran i_hp_off AVG ihp FROM=0.8u TO=1u
+meas tran i_hc_off AVG ihc FROM=0.8u TO=1u
 meas tran i_hr_ret AVG ihr FROM=0.8u TO=1u
 meas tran i_ha_ret_end AVG iha FROM=3.3u TO=3.5u
 meas tran shoot_wake MAX shoot FROM=0.999u TO=1.02u
