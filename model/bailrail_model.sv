@@ -1,0 +1,178 @@
+`timescale 1ns/1ps
+
+// Real-number model of the bailrail macro, a 16x16 SRAM whose array drops onto VRET in retention.
+// A cycle is taken at a rising CLK edge where CE and READY are high, and a read drives Q T_CLK_Q
+// later. The edge that takes SLEEP=1 moves the array onto VRET, and two edges with SLEEP=0 bring it
+// back. Every bit has its own data-retention voltage and loses its data while the array rail is
+// below it. The array's leakage follows the bitcell's subthreshold and tunnelling law in rail
+// voltage and temperature, with coefficients fitted to bitcell simulations at the same corner.
+
+module bailrail #(
+  parameter real    T_CLK_Q     = 6.99,      // ns
+  parameter real    TEMP        = 27.0,      // C
+
+  // per-bit DRV, normal
+  parameter real    DRV_MEAN    = 0.1037,    // V
+  parameter real    DRV_SIGMA   = 0.0145,    // V
+  parameter integer SEED        = 1,
+
+  // one cell's leakage from its rail, fitted at tt
+  parameter real    LEAK_IS     = 6.234e-5,  // A
+  parameter real    LEAK_LAMBDA = 0.0288,
+  parameter real    LEAK_VB     = 0.4036,    // V
+  parameter real    LEAK_IG     = 3.467e-14, // A
+  parameter real    LEAK_VG     = 0.1875     // V
+) (
+  input  logic        CLK, RST_N, CE, WE, SLEEP,
+  input  logic [3:0]  A,
+  input  logic [15:0] D,
+  output logic [15:0] Q,
+  output logic        READY,
+  input  real         VDD, VDDL, VRET, VSS
+);
+
+  localparam integer ROWS  = 16;
+  localparam integer COLS  = 16;
+  localparam integer BITS  = ROWS * COLS;
+  // The dummy ring is two rows of COLS cells and two columns of ROWS + 2 cells, all on VDDA.
+  localparam integer CELLS = BITS + 2 * COLS + 2 * (ROWS + 2);
+
+  localparam real K_OVER_Q = 8.617333262e-5;  // V/K
+  localparam real T_REF    = 300.15;          // K
+
+  logic [COLS-1:0] mem [ROWS];
+  real drv [BITS];
+
+  real rail;
+  real temp_c;
+  real i_array;
+
+  logic ce_l, we_l, sleep_l, awake_l;
+  logic [3:0] a_l;
+  logic [15:0] d_l;
+  logic awake, hdr_on;
+
+  // leakage law
+  function automatic real thermal_voltage(input real celsius);
+    return K_OVER_Q * (celsius + 273.15);
+  endfunction
+
+  function automatic real subthreshold_leakage(input real volts, input real celsius);
+    real kelvin, vt;
+    kelvin = celsius + 273.15;
+    vt = thermal_voltage(celsius);
+    return LEAK_IS * (kelvin / T_REF) ** 2 * $exp((LEAK_LAMBDA * volts - LEAK_VB) / vt)
+           * (1.0 - $exp(-volts / vt));
+  endfunction
+
+  function automatic real tunnelling_leakage(input real volts);
+    return LEAK_IG * $exp(volts / LEAK_VG);
+  endfunction
+
+  function automatic real cell_leakage(input real volts, input real celsius);
+    return subthreshold_leakage(volts, celsius) + tunnelling_leakage(volts);
+  endfunction
+
+  function automatic real array_leakage(input real volts, input real celsius);
+    return CELLS * cell_leakage(volts, celsius);
+  endfunction
+
+  // retention yield
+  // ln of the normal upper tail Q(z), kept in logs so that it does not underflow far out. The
+  // Chebyshev fit of erfc is good to 1.2e-7 relative at any z >= 0 (Numerical Recipes, erfcc).
+  function automatic real ln_upper_tail(input real z);
+    real x, t, poly;
+    if (z < 0.0)
+      return $ln(1.0 - $exp(ln_upper_tail(-z)));
+    x = z / $sqrt(2.0);
+    t = 1.0 / (1.0 + 0.5 * x);
+    poly = -1.26551223 + t * (1.00002368 + t * (0.37409196 + t * (0.09678418 + t * (-0.18628806
+           + t * (0.27886807 + t * (-1.13520398 + t * (1.48851587 + t * (-0.82215223
+           + t * 0.17087277))))))));
+    return $ln(0.5) + $ln(t) - x * x + poly;
+  endfunction
+
+  function automatic real ln_bit_loss(input real volts);
+    return ln_upper_tail((volts - DRV_MEAN) / DRV_SIGMA);
+  endfunction
+
+  // Every bit of the instance must hold, so the yield is (1 - p)^bits. The series keeps ln(1 - p)
+  // exact where 1 - p rounds to 1.
+  function automatic real retention_yield(input integer bits, input real volts);
+    real p, ln_hold;
+    p = $exp(ln_bit_loss(volts));
+    ln_hold = p < 1e-6 ? -p - p * p / 2.0 : $ln(1.0 - p);
+    return $exp(bits * ln_hold);
+  endfunction
+
+  function automatic real log10_failing_bits(input real instances, input integer bits, input real volts);
+    return $log10(instances * bits) + ln_bit_loss(volts) / $ln(10.0);
+  endfunction
+
+  // per-bit DRV
+  initial begin : draw
+    integer seed;
+    seed = SEED;
+    for (int i = 0; i < BITS; i++)
+      drv[i] = DRV_SIGMA > 0.0 ? $dist_normal(seed, $rtoi(DRV_MEAN * 1e6), $rtoi(DRV_SIGMA * 1e6)) * 1e-6
+                               : DRV_MEAN;
+    temp_c = TEMP;
+    for (int r = 0; r < ROWS; r++)
+      mem[r] = 'x;
+  end
+
+  // array rail and leakage
+  always @* rail = (hdr_on ? VDD : VRET) - VSS;
+
+  always @(rail, temp_c) i_array = array_leakage(rail, temp_c);
+
+  task automatic lose_weak_bits;
+    for (int i = 0; i < BITS; i++)
+      if (drv[i] > rail)
+        mem[i / COLS][i % COLS] = 1'bx;
+  endtask
+
+  always @(rail)
+    lose_weak_bits();
+
+  // input latches
+  always_latch
+    if (!CLK) begin
+      ce_l    <= CE;
+      we_l    <= WE;
+      sleep_l <= SLEEP;
+      awake_l <= awake;
+      a_l     <= A;
+      d_l     <= D;
+    end
+
+  assign READY = awake && !sleep_l;
+
+  // cycles
+  always @(posedge CLK)
+    if (RST_N && ce_l && READY && awake_l) begin
+      if (we_l) begin
+        mem[a_l] = d_l;
+        lose_weak_bits();
+      end else
+        Q <= #(T_CLK_Q) mem[a_l];
+    end
+
+  // sleep and wake
+  // Q is low while isolated and undefined from the release until the first read.
+  always @(posedge CLK or negedge RST_N)
+    if (!RST_N) begin
+      awake  <= 1'b0;
+      hdr_on <= 1'b0;
+    end else if (sleep_l) begin
+      awake  <= 1'b0;
+      hdr_on <= 1'b0;
+    end else if (!hdr_on)
+      hdr_on <= 1'b1;
+    else
+      awake <= 1'b1;
+
+  always @(awake)
+    Q <= awake ? 'x : '0;
+
+endmodule
