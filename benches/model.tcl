@@ -41,6 +41,7 @@ proc cell_deck {path header netlist celsius rails} {
         lappend lines "VRAIL$index rail$index 0 $rail"
         lappend lines "XCELL$index rail$index rail$index 0 rail$index 0 bitcell"
         lappend lines ".ic v(xcell$index.q)=$rail v(xcell$index.qb)=0"
+        lappend lines ".meas tran i_early$index avg i(vrail$index) from=0.25u to=0.5u"
         lappend lines ".meas tran i_rail$index avg i(vrail$index) from=0.5u to=1u"
         lappend saves i(vrail$index)
         incr index
@@ -98,11 +99,15 @@ proc main {} {
         cell_deck $deck $header $netlist $temperature $fit_rails
         set names {}
         for {set index 0} {$index < [llength $fit_rails]} {incr index} {
-            lappend names i_rail$index
+            lappend names i_early$index i_rail$index
         }
         set found [leakage::measures [run_ngspice $deck] $names $temperature]
-        foreach rail $fit_rails name $names {
-            lappend points [list $rail $temperature [expr {-[dict get $found $name]}]]
+        set index 0
+        foreach rail $fit_rails {
+            set amps [leakage::settled [dict get $found i_early$index] [dict get $found i_rail$index] \
+                "bitcell at $rail V, $temperature C"]
+            lappend points [list $rail $temperature $amps]
+            incr index
         }
     }
     set params [leakage::fit $points]
@@ -112,11 +117,7 @@ proc main {} {
     set deck [file join $folder array.sp]
     set cells [array_deck $deck $header $netlist [file join $root cells array.spice] $vret]
     set found [leakage::measures [run_ngspice $deck] {i_early i_late} $celsius]
-    set early [expr {-[dict get $found i_early]}]
-    set schematic [expr {-[dict get $found i_late]}]
-    if {$schematic <= 0.0 || abs($early / $schematic - 1.0) > 0.01} {
-        error "array leakage has not settled: [format %.4g $early] A, then [format %.4g $schematic] A"
-    }
+    set schematic [leakage::settled [dict get $found i_early] [dict get $found i_late] "array at $vret V"]
 
     # model in Icarus
     lassign [leakage::drv_statistics [file join $root model drv_mismatch.txt] $corner] drv_mean drv_sigma

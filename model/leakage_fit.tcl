@@ -213,6 +213,20 @@ proc leakage::error_pct {model schematic} {
     return [expr {100.0 * ($model - $schematic) / $schematic}]
 }
 
+# Current drawn from a rail, from the source's branch current in two windows of a transient. The
+# later window counts, and the two must agree within 1 %.
+proc leakage::settled {early late what} {
+    set early [expr {-$early}]
+    set late [expr {-$late}]
+    if {$late <= 0.0} {
+        error "$what: the rail sources [format %.4g $late] A, not a leakage"
+    }
+    if {abs($early / $late - 1.0) > 0.01} {
+        error "$what: leakage not settled, [format %.4g $early] A and then [format %.4g $late] A"
+    }
+    return $late
+}
+
 # readers
 
 # Measures by name from an ngspice log, checked for errors and for the temperature of the run
