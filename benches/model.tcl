@@ -27,12 +27,16 @@ proc write_file {path lines} {
 proc run_ngspice {deck} {
     set log [file rootname $deck].log
     if {[catch {exec ngspice -b $deck >& $log} message]} {
+        # the log's own error line says more than the exit status
+        leakage::measures $log {}
         error "ngspice failed on $deck ($message), see $log"
     }
     return $log
 }
 
 # one cell on each rail, state set by .ic
+# The .temp line after the header's own one wins, and the reader checks the temperature that the log
+# reports, so a change in that rule stops the bench instead of fitting at the corner's temperature.
 proc cell_deck {path header netlist celsius rails} {
     set lines [list "bitcell leakage from its rail at $celsius C" ".include $header" ".include $netlist" ".temp $celsius" ""]
     set saves {}
