@@ -1,11 +1,9 @@
 `timescale 1ns/1ps
 
 // Real-number model of the bailrail macro, a 16x16 SRAM whose array drops onto VRET in retention.
-// A cycle is taken at a rising CLK edge where CE and READY are high, and a read drives Q T_CLK_Q
-// later. The edge that takes SLEEP=1 moves the array onto VRET, and two edges with SLEEP=0 bring it
-// back. Every bit has its own data-retention voltage and loses its data while the array rail is
-// below it. The array's leakage follows the bitcell's subthreshold and tunnelling law in rail
-// voltage and temperature, with coefficients fitted to bitcell simulations at the same corner.
+// Cycles, sleep and wake follow the controller edge by edge, and a read drives Q T_CLK_Q after its edge.
+// Every bit has its own data-retention voltage and loses its data while the array rail is below it.
+// The array's leakage follows a subthreshold and tunnelling law fitted to bitcell simulations.
 
 module bailrail #(
   parameter real    T_CLK_Q     = 6.99,      // ns
