@@ -4,9 +4,12 @@ SHELL := bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all generated check-generated test main signoff clean
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-all: ctrl generated
+.PHONY: all generated check-generated test main signoff clean layout rules
+
+all: ctrl generated layout
 
 include flow/Makefile.ctrl
 
@@ -18,6 +21,15 @@ generated:
 
 check-generated: generated
 	git diff --exit-code -- cells/array.spice macro benches/stim
+
+# bitcell and array drawn in Magic, and the array's schematic for LVS (no estimated wire loads)
+layout:
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/array.tcl
+	tclsh cells/array.tcl -bare build/layout/array.spice
+
+# our own measurement of LU.b and the wide-metal spacing rules on the drawn array
+rules: layout
+	$(KLAYOUT_PYTHON) layout/rule_check.py build/layout/array.gds
 
 test: all
 	$(PYTHON) -m pytest -q tests
