@@ -110,6 +110,17 @@ if {[catch {
         bitcell::patch v1 [expr {$right_edge + $strap($net)}] $y_via $via $via
     }
 
+    # VSS shields on Metal2 between the facing bitlines of neighbouring columns, tied at every VSS rail
+    for {set column 1} {$column < $span} {incr column} {
+        set x [expr {$column * $width}]
+        bitcell::rect m2 [expr {$x - $bitcell::shield / 2.0}] -0.1 [expr {$x + $bitcell::shield / 2.0}] [expr {$top_edge + 0.1}]
+        for {set edge 0} {$edge <= $span} {incr edge 2} {
+            set y [expr {$edge * $height}]
+            set y [expr {$edge == 0 ? $y + $rail / 2.0 : ($edge == $span ? $y - $rail / 2.0 : $y)}]
+            bitcell::patch v1 $x $y $via $via
+        }
+    }
+
     # dummy columns: both bitlines to VDDA at every VDDA rail
     foreach column [list 0 [expr {$span - 1}]] {
         foreach x [bitlines $column] {

@@ -30,6 +30,12 @@ namespace eval bitcell {
     variable tap_height 0.32
     variable tap_half_width 0.40
     variable tap_cont_low 0.09
+
+    # Metal2 shield between the facing bitlines of mirrored columns. Without it a falling bitline
+    # pulls its neighbour down by half its swing (9 fF of 18 fF), which halves the split of a
+    # checkerboard read. The space is above the 0.21 um minimum to hold a bitline under 20 fF.
+    variable shield 0.20
+    variable shield_space 0.30
 }
 
 proc bitcell::snap {value} {
@@ -102,7 +108,8 @@ proc bitcell::draw {name} {
     variable diff_space; variable cont; variable cont_to_diff; variable poly_to_diff
     variable m1_space; variable m1_wide_space; variable m2_space; variable via
     variable well_to_ndiff; variable well_over_pdiff; variable well_over_ntap; variable fet_to_tap
-    variable rail; variable tap_height; variable tap_half_width; variable tap_cont_low
+    variable rail; variable tap_height; variable tap_half_width; variable tap_cont_low; variable shield
+    variable shield_space
 
     # devices
     set pd [device sg13_lv_nmos $pd_w $pd_l]
@@ -114,7 +121,9 @@ proc bitcell::draw {name} {
     box values 0 0 0 0
 
     # columns, left half
-    set x_pg [up [expr {$diff_space / 2.0 + [dict get $pg diff_x]}]]
+    # the bitlines keep clear of the VSS shield that the array draws on every column edge
+    set x_pg [up [expr {max($diff_space / 2.0 + [dict get $pg diff_x],
+                            $shield / 2.0 + $shield_space + $via / 2.0 + [dict get $pg cont_x])}]]
     set x_bl [expr {$x_pg - [dict get $pg cont_x]}]
     set x_pd [up [expr {$x_pg + [dict get $pg diff_x] + $diff_space + [dict get $pd diff_x]}]]
     # the wordline via stack sits between the bitline and the Q stem on Metal2
