@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all generated check-generated test main signoff clean layout rules
+.PHONY: all generated check-generated test main signoff clean layout rules wire-loads layout-plot
 
 all: ctrl generated layout
 
@@ -30,6 +30,15 @@ layout:
 # our own measurement of LU.b and the wide-metal spacing rules on the drawn array
 rules: layout
 	$(KLAYOUT_PYTHON) layout/rule_check.py build/layout/array.gds
+
+# wire capacitance of one bitline pair, a wordline and VDDA in the extracted array
+wire-loads: layout
+	signoff extract signoff/array.toml array
+	tclsh layout/wire_loads.tcl build/extracted/array.spice BL0 BLB0 WL0 VDDA
+
+# picture of the drawn array for the documentation
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/array.gds doc/plots/array_layout.png --window=-2.5,-1.2,13.5,10 --width 800
 
 test: all
 	$(PYTHON) -m pytest -q tests
