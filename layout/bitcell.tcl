@@ -105,7 +105,7 @@ proc bitcell::place {geometry x y {orientation 0}} {
 # gaps at the sides.
 proc bitcell::draw {name} {
     variable pd_w; variable pd_l; variable pg_w; variable pg_l; variable pu_w; variable pu_l
-    variable diff_space; variable cont; variable cont_to_diff; variable poly_to_diff
+    variable diff_space; variable cont; variable cont_enclosure; variable cont_to_diff; variable poly_to_diff
     variable m1_space; variable m1_wide_space; variable m2_space; variable via
     variable well_to_ndiff; variable well_over_pdiff; variable well_over_ntap; variable fet_to_tap
     variable rail; variable tap_height; variable tap_half_width; variable tap_cont_low; variable shield
@@ -140,7 +140,7 @@ proc bitcell::draw {name} {
     # rows
     set pad_m1 0.21
     set y_wl [up [expr {$rail + $m1_wide_space + $pad_m1 / 2.0}]]
-    set poly_pad [expr {$cont + 2 * 0.07}]
+    set poly_pad [expr {$cont + 2 * $cont_enclosure}]
     set y_n [up [expr {max($y_wl + $cont / 2.0 + $cont_to_diff + 0.01 + [dict get $pg diff_y],
                            $y_wl + $poly_pad / 2.0 + $poly_to_diff + 0.01 + [dict get $pg diff_y],
                            $y_wl + $pad_m1 / 2.0 + $m1_space + [dict get $pg cont_half],
