@@ -5,9 +5,12 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all generated check-generated test main signoff clean
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-all: ctrl generated
+.PHONY: all generated check-generated test main signoff clean layout rules wire-loads layout-plot
+
+all: ctrl generated layout
 
 include flow/Makefile.ctrl
 
@@ -19,6 +22,24 @@ generated:
 
 check-generated: generated
 	git diff --exit-code -- cells/array.spice macro benches/stim
+
+# bitcell and array drawn in Magic, and the array's schematic for LVS (no estimated wire loads)
+layout:
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/array.tcl
+	tclsh cells/array.tcl -bare build/layout/array.spice
+
+# our own measurement of LU.b and the wide-metal spacing rules on the drawn array
+rules: layout
+	$(KLAYOUT_PYTHON) layout/rule_check.py build/layout/array.gds
+
+# wire capacitance of one bitline pair, a wordline and VDDA in the extracted array
+wire-loads: layout
+	signoff extract signoff/array.toml array
+	tclsh layout/wire_loads.tcl build/extracted/array.spice BL0 BLB0 WL0 VDDA
+
+# picture of the drawn array for the documentation
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/array.gds doc/plots/array_layout.png --window=-2.5,-1.2,13.5,10 --width 800
 
 # pytest and matplotlib in a venv of our own, on top of the system's NumPy
 $(VENV)/ready:
