@@ -14,11 +14,15 @@ XDUT CLK RST_N CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12
 .save v(sup) i(vidd) i(viddl) v(vret_src) i(viret)
 .tran 1n {t_stop} 0 20n
 
-* Power over four write and read pairs, each write flipping its row. The controller's VDDL is left out, and a retention pin that
-* sinks current counts as zero.
-.meas tran p_vdd avg par('v(sup)*i(vidd)') from={t_start} to={t_end}
-.meas tran p_vret avg par('v(vret_src)*i(viret)') from={t_start} to={t_end}
-.meas tran p_vddl avg par('v(sup)*i(viddl)') from={t_start} to={t_end}
+* Power over four write and read pairs, each write flipping its row, as the source voltage times the
+* average pin current (the 2 ohm drop is left out, under 0.2 %). The controller's VDDL is left out,
+* and a retention pin that sinks current counts as zero.
+.meas tran i_vdd avg i(vidd) from={t_start} to={t_end}
+.meas tran i_vret avg i(viret) from={t_start} to={t_end}
+.meas tran i_vddl avg i(viddl) from={t_start} to={t_end}
+.meas tran p_vdd param='vsup*i_vdd'
+.meas tran p_vret param='vret*i_vret'
+.meas tran p_vddl param='vsup*i_vddl'
 .meas tran p_active_uw param='(p_vdd+max(p_vret,0))*1e6'
 .meas tran p_ctrl_uw param='p_vddl*1e6'
 .end

@@ -32,24 +32,33 @@ VIDLEMARK idle_mark 0 PWL(0 0 {idle_from} 0 {idle_from+20n} 0 {idle_from+40n} 0 
 RIDLEMARK idle_mark 0 1k
 
 * idle power at 1.2 V, controller included
-.meas tran pi_vdd avg par('v(sup)*i(vidd)') from={idle_from} to={idle_to}
-.meas tran pi_vddl avg par('v(sup)*i(viddl)') from={idle_from} to={idle_to}
-.meas tran pi_vret avg par('v(vret_src)*i(viret)') from={idle_from} to={idle_to}
-.meas tran i_vret_awake_na avg par('i(viret)*1e9') from={idle_from} to={idle_to}
+* Power is the source voltage times the average pin current. The 2 ohm drop is left out (well under
+* 0.1 %), because a product of node voltage and current can overflow during the operating point's
+* gmin stepping and void the run.
+.meas tran ii_vdd avg i(vidd) from={idle_from} to={idle_to}
+.meas tran ii_vddl avg i(viddl) from={idle_from} to={idle_to}
+.meas tran ii_vret avg i(viret) from={idle_from} to={idle_to}
+.meas tran pi_vdd param='vsup*ii_vdd'
+.meas tran pi_vddl param='vsup*ii_vddl'
+.meas tran pi_vret param='vret*ii_vret'
+.meas tran i_vret_awake_na param='ii_vret*1e9'
 
 * retention power
-.meas tran pr_vdd avg par('v(sup)*i(vidd)') from={hold_from} to={hold_to}
-.meas tran pr_vddl avg par('v(sup)*i(viddl)') from={hold_from} to={hold_to}
-.meas tran pr_vret avg par('v(vret_src)*i(viret)') from={hold_from} to={hold_to}
-.meas tran i_vret_na avg par('i(viret)*1e9') from={hold_from} to={hold_to}
-.meas tran i_vdd_na avg par('i(vidd)*1e9') from={hold_from} to={hold_to}
+.meas tran ir_vdd avg i(vidd) from={hold_from} to={hold_to}
+.meas tran ir_vddl avg i(viddl) from={hold_from} to={hold_to}
+.meas tran ir_vret avg i(viret) from={hold_from} to={hold_to}
+.meas tran pr_vdd param='vsup*ir_vdd'
+.meas tran pr_vddl param='vsup*ir_vddl'
+.meas tran pr_vret param='vret*ir_vret'
+.meas tran i_vret_na param='ir_vret*1e9'
+.meas tran i_vdd_na param='ir_vdd*1e9'
 .meas tran i_ha avg @n.xdut.xhdr.xha.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
 .meas tran i_ha_na param='-i_ha*1e9'
 .meas tran i_hp avg @n.xdut.xhdr.xhp.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
 .meas tran i_hp_na param='-i_hp*1e9'
 .meas tran i_hc avg @n.xdut.xhdr.xhc.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
 .meas tran i_hc_na param='-i_hc*1e9'
-.meas tran i_vddl_na avg par('i(viddl)*1e9') from={hold_from} to={hold_to}
+.meas tran i_vddl_na param='ir_vddl*1e9'
 * the 17 output stages on VDD (Q and DONE), through their ISO devices
 .meas tran i_q_xsa0 avg @n.xdut.xsa0.xqpi.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}
 .meas tran i_q_xsa1 avg @n.xdut.xsa1.xqpi.nsg13_lv_pmos[ids] from={hold_from} to={hold_to}

@@ -34,6 +34,14 @@ XCC4 VDDC VSS cap_cmim w=18u l=18u
 XDP VDDP RET VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 XDC VDDC RET VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 
+* VDDA decoupling, 4 x 0.49 pF
+* The amplifiers' restore kicks the bitlines, and through precharge VDDA, by about 60 fC, and HA's
+* gate couples into VDDA as it turns off; without it VDDA rose over 100 mV above VDD.
+XCA1 VDDA VSS cap_cmim w=18u l=18u
+XCA2 VDDA VSS cap_cmim w=18u l=18u
+XCA3 VDDA VSS cap_cmim w=18u l=18u
+XCA4 VDDA VSS cap_cmim w=18u l=18u
+
 * HP and HC driver
 XPNP hp_gate PON VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPNN hp_gate PON VSS VSS sg13_lv_nmos w=0.5u l=0.13u

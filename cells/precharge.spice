@@ -9,3 +9,13 @@ XPBR BLB PRE_N VDDA VDDA sg13_lv_pmos w=0.80u l=0.13u
 XPEQ BL  PRE_N BLB  VDDA sg13_lv_pmos w=0.40u l=0.13u
 
 .ends precharge
+
+* PRE_N driver on VDDA, 16 column pairs (about 50 fF with the line)
+* On VDDA it still holds PRE_N low in retention, with its input held low by the isolation gate, so
+* the bitlines sit on the retention rail.
+.subckt precharge_driver IN PRE_N VDDA VSS
+XP1 mid IN  VDDA VDDA sg13_lv_pmos w=0.8u l=0.13u
+XN1 mid IN  VSS  VSS  sg13_lv_nmos w=0.4u l=0.13u
+XP2 PRE_N mid VDDA VDDA sg13_lv_pmos w=3.2u l=0.13u
+XN2 PRE_N mid VSS  VSS  sg13_lv_nmos w=1.6u l=0.13u
+.ends precharge_driver

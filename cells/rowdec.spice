@@ -1,6 +1,11 @@
 * rowdec: static 4-to-16 decoder, wordline drivers, retention clamps and the replica row
 .subckt rowdec A0 A1 A2 A3 WLEN CLAMP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLR VDDP VSS
 
+* WLEN buffer, 17 row gates and the replica row
+* The controller drives only this pair, so the row drive is drawn from VDDP and counts as periphery.
+XIWA WLEN WLENN VDDP VSS rowdec_inv
+XIWB WLENN WLENB VDDP VSS rowdec_enable
+
 * address complements
 XIA0 A0 AN0 VDDP VSS rowdec_inv
 XIA1 A1 AN1 VDDP VSS rowdec_inv
@@ -26,25 +31,25 @@ XNDPH3 A2 A3 PHN3 VDDP VSS rowdec_nand2
 XIVPH3 PHN3 PH3 VDDP VSS rowdec_inv
 
 * row drivers
-XROW0 PL0 PH0 WLEN CLAMP WL0 VDDP VSS rowdec_row
-XROW1 PL1 PH0 WLEN CLAMP WL1 VDDP VSS rowdec_row
-XROW2 PL2 PH0 WLEN CLAMP WL2 VDDP VSS rowdec_row
-XROW3 PL3 PH0 WLEN CLAMP WL3 VDDP VSS rowdec_row
-XROW4 PL0 PH1 WLEN CLAMP WL4 VDDP VSS rowdec_row
-XROW5 PL1 PH1 WLEN CLAMP WL5 VDDP VSS rowdec_row
-XROW6 PL2 PH1 WLEN CLAMP WL6 VDDP VSS rowdec_row
-XROW7 PL3 PH1 WLEN CLAMP WL7 VDDP VSS rowdec_row
-XROW8 PL0 PH2 WLEN CLAMP WL8 VDDP VSS rowdec_row
-XROW9 PL1 PH2 WLEN CLAMP WL9 VDDP VSS rowdec_row
-XROW10 PL2 PH2 WLEN CLAMP WL10 VDDP VSS rowdec_row
-XROW11 PL3 PH2 WLEN CLAMP WL11 VDDP VSS rowdec_row
-XROW12 PL0 PH3 WLEN CLAMP WL12 VDDP VSS rowdec_row
-XROW13 PL1 PH3 WLEN CLAMP WL13 VDDP VSS rowdec_row
-XROW14 PL2 PH3 WLEN CLAMP WL14 VDDP VSS rowdec_row
-XROW15 PL3 PH3 WLEN CLAMP WL15 VDDP VSS rowdec_row
+XROW0 PL0 PH0 WLENB CLAMP WL0 VDDP VSS rowdec_row
+XROW1 PL1 PH0 WLENB CLAMP WL1 VDDP VSS rowdec_row
+XROW2 PL2 PH0 WLENB CLAMP WL2 VDDP VSS rowdec_row
+XROW3 PL3 PH0 WLENB CLAMP WL3 VDDP VSS rowdec_row
+XROW4 PL0 PH1 WLENB CLAMP WL4 VDDP VSS rowdec_row
+XROW5 PL1 PH1 WLENB CLAMP WL5 VDDP VSS rowdec_row
+XROW6 PL2 PH1 WLENB CLAMP WL6 VDDP VSS rowdec_row
+XROW7 PL3 PH1 WLENB CLAMP WL7 VDDP VSS rowdec_row
+XROW8 PL0 PH2 WLENB CLAMP WL8 VDDP VSS rowdec_row
+XROW9 PL1 PH2 WLENB CLAMP WL9 VDDP VSS rowdec_row
+XROW10 PL2 PH2 WLENB CLAMP WL10 VDDP VSS rowdec_row
+XROW11 PL3 PH2 WLENB CLAMP WL11 VDDP VSS rowdec_row
+XROW12 PL0 PH3 WLENB CLAMP WL12 VDDP VSS rowdec_row
+XROW13 PL1 PH3 WLENB CLAMP WL13 VDDP VSS rowdec_row
+XROW14 PL2 PH3 WLENB CLAMP WL14 VDDP VSS rowdec_row
+XROW15 PL3 PH3 WLENB CLAMP WL15 VDDP VSS rowdec_row
 
 * replica row, always selected, loaded like a row of 16 cells
-XROWR VDDP VDDP WLEN CLAMP WLR VDDP VSS rowdec_row
+XROWR VDDP VDDP WLENB CLAMP WLR VDDP VSS rowdec_row
 XLD0 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
 XLD1 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
 XLD2 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
@@ -86,6 +91,12 @@ XWLR WLR VSS cparasitic c=9f
 XP Y A VDDP VDDP sg13_lv_pmos w=0.84u l=0.13u
 XN Y A VSS  VSS  sg13_lv_nmos w=0.42u l=0.13u
 .ends rowdec_inv
+
+* WLEN driver, 17 three-input gates (about 30 fF) and the line across them in about 80 ps
+.subckt rowdec_enable A Y VDDP VSS
+XP Y A VDDP VDDP sg13_lv_pmos w=3.0u l=0.13u
+XN Y A VSS  VSS  sg13_lv_nmos w=1.5u l=0.13u
+.ends rowdec_enable
 
 .subckt rowdec_nand2 A B Y VDDP VSS
 XPA Y A VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u

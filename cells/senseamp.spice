@@ -55,3 +55,20 @@ XQNI Q    ISO   VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XQNH Q    holdb VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
 .ends senseamp
+
+* strobe driver for SAE or SAER, 16 amplifiers (about 40 fF with the line) on VDDP
+.subckt senseamp_strobe IN SAE VDDP VSS
+XP1 mid IN  VDDP VDDP sg13_lv_pmos w=0.8u l=0.13u
+XN1 mid IN  VSS  VSS  sg13_lv_nmos w=0.4u l=0.13u
+XP2 SAE mid VDDP VDDP sg13_lv_pmos w=3.2u l=0.13u
+XN2 SAE mid VSS  VSS  sg13_lv_nmos w=1.6u l=0.13u
+.ends senseamp_strobe
+
+* SAE pin load of one amplifier, so the replica's strobe sees what the data strobe sees
+.subckt senseamp_load SAE VDDP VSS
+XTAIL VSS SAE VSS VSS sg13_lv_nmos w=2u l=0.13u
+XPOL VDDP SAE VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
+XPOR VDDP SAE VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
+XPDL VDDP SAE VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
+XPDR VDDP SAE VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
+.ends senseamp_load

@@ -28,8 +28,8 @@ proc write_file {path lines} {
 
 set pins [concat CLK RST_N CE WE SLEEP [bus A 4] [bus D 16] [bus Q 16] READY VDD VDDL VRET VSS]
 set ctrl_ports [concat CLK CE WE [bus A 4] [bus D 16] DONE WLR AWAKE PRIME READY [bus AL 4] [bus DL 16] \
-    [bus DLN 16] WLEN_RAW WDEN_RAW SAE SAER PRE_N_RAW RTOG RTOGN VDDC VSS]
-set wake_ports [concat CLK RST_N SLEEP WLR WLEN_RAW WDEN_RAW PRE_N_RAW WLEN WDEN PRE_N AWAKE PRIME READY \
+    [bus DLN 16] WLEN_RAW WDEN_RAW SAE_L SAER_L PRE_N_RAW RTOG RTOGN VDDC VSS]
+set wake_ports [concat CLK RST_N SLEEP WLR WLEN_RAW WDEN_RAW PRE_N_RAW WLEN_L WDEN_L PRE_N_L AWAKE PRIME READY \
     CLAMP ISO RET PON VDDL VSS]
 
 proc periphery {} {
@@ -42,8 +42,19 @@ proc periphery {} {
     lappend lines "* rails"
     lappend lines "XHDR VDD VDDL VRET VDDA VDDP VDDC RET PON VSS headers"
     lappend lines ""
+    lappend lines "* column line drivers, on the rail of the blocks they drive"
+    lappend lines "XPRD PRE_N_L PRE_N VDDA VSS precharge_driver"
+    lappend lines "XWDD WDEN_L WDEN VDDA VSS writedrv_enable"
+    lappend lines "XSTS SAE_L SAE VDDP VSS senseamp_strobe"
+    lappend lines "XSTR SAER_L SAER VDDP VSS senseamp_strobe"
+    lappend lines ""
+    lappend lines "* the replica strobe carries the other 15 amplifiers' load, so it fires with SAE"
+    for {set c 1} {$c < 16} {incr c} {
+        lappend lines "XSLD$c SAER VDDP VSS senseamp_load"
+    }
+    lappend lines ""
     lappend lines "* rows"
-    lappend lines "XDEC [join [bus AL 4]] WLEN CLAMP [join [bus WL 16]] WLR VDDP VSS rowdec"
+    lappend lines "XDEC [join [bus AL 4]] WLEN_L CLAMP [join [bus WL 16]] WLR VDDP VSS rowdec"
     lappend lines ""
     lappend lines "* columns"
     for {set c 0} {$c < 16} {incr c} {
@@ -55,8 +66,8 @@ proc periphery {} {
     lappend lines "* replica amplifier, fired every cycle, raises DONE"
     lappend lines "XSAR RTOG RTOGN SAER ISO DONE VDDP VDD VSS senseamp"
     lappend lines ""
-    lappend lines "* column control lines, estimated from the cell pitch"
-    foreach net {PRE_N WDEN SAE} {
+    lappend lines "* column control lines, estimated from the cell pitch (SAER copies SAE)"
+    foreach net {PRE_N WDEN SAE SAER} {
         lappend lines "XW$net $net VSS cparasitic c=[loads::ff $loads::column_line_ff]"
     }
     return $lines

@@ -59,12 +59,14 @@ module bailrail_ctrl (
     end
 
   // sense and precharge
+  // Both strobes end once the replica has answered, with precharge, rather than at the next rising
+  // edge, so the amplifiers restore well before the wordline driver draws on VDDP.
   always_comb begin
-    SAE     = !CLK && act_rd;
-    SAER    = !CLK && (act || PRIME);
+    done_ok = (DONE == rtog) && !WLR;
+    SAE     = !CLK && act_rd && !done_ok;
+    SAER    = !CLK && (act || PRIME) && !done_ok;
     RTOG    = rtog;
     RTOGN   = !rtog;
-    done_ok = (DONE == rtog) && !WLR;
     PRE_N   = WLEN || (act && !done_ok);
   end
 

@@ -97,15 +97,42 @@ the 20 ms hold the worst corner is sf_cold at 85 C with 47.6 %, and five of the 
 are over.
 Cause: the controller stays at 1.2 V in retention. At sf_cold, 85 C it leaks 0.21 uW there, 78 % of the
 retention power. Without VDDL the worst ratio is 22.9 % (fs_hot, 85 C).
-Fix: none yet (first attempt). Power-gating the 24 input latches, which hold nothing in retention, is
-the next step. The row stays pending with its figure.
+Fix: the controller is split. The sleep latch, the AWAKE, PRIME and header flops and the isolation of
+WLEN, WDEN and PRE_N (15 cells) stay on VDDL. The other 59 cells sit on VDDC behind a long-channel
+header (HC) that is switched with HP, and their flops are reset while AWAKE is low. The worst ratio
+is now 20.8 % (fs_hot, 85 C), with 17 nA left on VDDL there.
 Run: the whole sign-off run of commit 37fab90 (ff_hot, 85 C), and `signoff sim signoff/bailrail.toml
-retention` at commit 9b0652e (every corner and temperature).
+retention` at commit 9b0652e (every corner and temperature). After the fix, `signoff sim
+signoff/bailrail.toml retention` at commit 04f47b3, every corner and temperature.
 
 ## Retention run at ff_hot, 85 C stops
 
 Symptom: the retention bench at ff_hot, 85 C stops with "Timestep too small ... node sup" at 355.6 ns,
 just after the falling clock edge before the sleep edge, in every run since commit 0565610.
-Cause: not found yet. The latch skew that cured the wake stops did not help here.
-Fix: none yet. The row is pending for its ratio anyway, and the stop is named in its reason.
-Run: `signoff sim signoff/bailrail.toml retention` at commit 9b0652e.
+Cause: not found. The latch skew that cured the wake stops did not help here.
+Fix: none aimed at it. Since the controller split and the rail discharge of commit 04f47b3 the run
+completes (19.96 %), so we keep the case in the retention row and watch it.
+Run: `signoff sim signoff/bailrail.toml retention` at commit 9b0652e, and again at commit 04f47b3.
+
+## Looser truncation tolerance stops the retention bench
+
+Symptom: with `trtol=21` in the solver options the retention bench at sf_cold, 27 C stops with
+"Timestep too small ... node sup" at 23.9 to 25.9 ns, on the first wake after reset, when HP and HC
+charge VDDP and VDDC from 0 V. The same deck runs through with the default trtol, with or without KLU.
+Cause: not found. The controller's gated cells power up from 0 V there for the first time.
+Fix: the options keep the default trtol and add only `klu`, which took the run from 173 s to 157 s.
+The pattern, wake and access benches ran with `trtol=21` too (pattern_crit at tt in 444 s, 0 errors),
+but one stop at any corner voids a row, so the faster setting is not used.
+Run: `signoff sim` of the retention bench at sf_cold, 27 C, at commit 04f47b3 with `klu trtol=21`,
+`trtol=21`, `klu` and neither.
+
+## A power measure overflows at the operating point
+
+Symptom: the retention run at fs_hot, 27 C printed "Error: -2.58393e+148, -5.63655e+198 out of range for
+\*" in the behavioural source that ngspice makes for `par('v(sup)*i(vidd)')`, so the run was voided
+although every measure came out.
+Cause: during the operating point's gmin stepping the node voltage and the ammeter current both take
+absurd values, and their product overflows.
+Fix: the retention and active benches average the pin current alone and multiply by the source voltage.
+The 2 ohm drop this leaves out is under 0.2 % of the power.
+Run: `signoff sim signoff/bailrail.toml retention` at commit 04f47b3, fs_hot, 27 C.
