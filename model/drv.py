@@ -242,7 +242,7 @@ def fit_subthreshold(points, drain, temp_c):
     mean_y = sum(y for _, y in window) / count
     slope = sum((x - mean_x) * (y - mean_y) for x, y in window) / sum((x - mean_x) ** 2 for x, _ in window)
     intercept = mean_y - slope * mean_x
-    if slope <= 0:
+    if slope * vt < 0.1:
         raise FitError("the drain current does not rise with the gate voltage in the fit window")
     worst = max(abs(y - intercept - slope * x) for x, y in window)
     if worst > 0.1:
