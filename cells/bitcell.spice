@@ -1,7 +1,9 @@
 * bitcell: 6T cell on the array rail VDDA
 .subckt bitcell BL BLB WL VDDA VSS
 
-* pull-down, L above minimum for DRV and leakage, W for a cell ratio (W/L) of 1.6 against the access device
+* pull-down, W for a cell ratio (W/L) of 1.6 against the access device. L stays at 0.18 um because
+* the DRV fit finds the kit's NMOS leakier at longer L (Vth 385 mV at 0.18 um, 350 mV at 0.22 um),
+* which unbalances the cell against its pull-up and raises the 3-sigma DRV.
 XPDL Q  QB VSS VSS sg13_lv_nmos w=0.50u l=0.18u
 XPDR QB Q  VSS VSS sg13_lv_nmos w=0.50u l=0.18u
 
@@ -9,8 +11,8 @@ XPDR QB Q  VSS VSS sg13_lv_nmos w=0.50u l=0.18u
 XPGL BL  WL Q  VSS sg13_lv_nmos w=0.22u l=0.13u
 XPGR BLB WL QB VSS sg13_lv_nmos w=0.22u l=0.13u
 
-* pull-up, above minimum width for hold SNM, capped by the sf_cold write margin
-XPUL Q  QB VDDA VDDA sg13_lv_pmos w=0.18u l=0.13u
-XPUR QB Q  VDDA VDDA sg13_lv_pmos w=0.18u l=0.13u
+* pull-up, widened for the lowest DRV the sf_cold write margin allows (110 mV at 3 sigma, 100 mV needed)
+XPUL Q  QB VDDA VDDA sg13_lv_pmos w=0.30u l=0.13u
+XPUR QB Q  VDDA VDDA sg13_lv_pmos w=0.30u l=0.13u
 
 .ends bitcell
