@@ -1,3 +1,4 @@
+import importlib.util
 import json
 import math
 import os
@@ -9,9 +10,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "drv_fit"
-sys.path.insert(0, str(ROOT / "model"))
 
-import drv  # noqa: E402
+# benches/drv.py is imported as drv by the bench's own tests, so the fit gets another name here
+_spec = importlib.util.spec_from_file_location("drv_fit_model", ROOT / "model" / "drv.py")
+drv = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(drv)
 
 FAKE_NGSPICE = CASES / "fake_ngspice.py"
 
