@@ -505,21 +505,13 @@ def sensitivity_fit(cell, matched, draws=DRAWS, seed=SEED):
     return {role: tuple(pair) for role, pair in coefficients.items()}
 
 
-def _normal_pdf(x):
-    return math.exp(-0.5 * x * x) / math.sqrt(2 * math.pi)
-
-
-def _normal_cdf(x):
-    return 0.5 * (1 + math.erf(x / math.sqrt(2)))
-
-
 def mismatch_spread(cell, coefficients):
     """Mean and sigma of the DRV shift under local mismatch, the worse of the two stored states.
 
-    Each state's shift is the linear form, so the two are jointly normal, and the larger of them
-    follows Clark's moments of the maximum of two normal variables.
+    Each state's shift is the linear form, so the two are jointly normal with zero mean, and the larger
+    of them follows Clark's moments of the maximum of two normal variables.
     """
-    means, variances, covariance = [0.0, 0.0], [0.0, 0.0], 0.0
+    variances, covariance = [0.0, 0.0], 0.0
     for role in ROLES:
         device = cell["devices"][role]
         for index, key in enumerate(("sigma_vth", "sigma_beta")):
@@ -529,14 +521,8 @@ def mismatch_spread(cell, coefficients):
             variances[1] += second * second
             covariance += first * second
     spread = math.sqrt(max(variances[0] + variances[1] - 2 * covariance, 0.0))
-    if spread < 1e-12:
-        return 0.0, math.sqrt(variances[0])
-    alpha = (means[0] - means[1]) / spread
-    mean = means[0] * _normal_cdf(alpha) + means[1] * _normal_cdf(-alpha) + spread * _normal_pdf(alpha)
-    second_moment = ((means[0] ** 2 + variances[0]) * _normal_cdf(alpha)
-                     + (means[1] ** 2 + variances[1]) * _normal_cdf(-alpha)
-                     + (means[0] + means[1]) * spread * _normal_pdf(alpha))
-    return mean, math.sqrt(max(second_moment - mean * mean, 0.0))
+    mean = spread / math.sqrt(2 * math.pi)
+    return mean, math.sqrt(max(0.5 * (variances[0] + variances[1]) - mean * mean, 0.0))
 
 
 def model(cell, draws=DRAWS):
