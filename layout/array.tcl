@@ -110,6 +110,32 @@ if {[catch {
         bitcell::patch v1 [expr {$right_edge + $strap($net)}] $y_via $via $via
     }
 
+    # Names on the dummy ring's storage nodes. The dummies are interchangeable, so LVS can't give
+    # their nodes the schematic's names, and the benches need names to start each dummy holding a 0.
+    foreach cell [loads::ring_cells] {
+        set name x[string tolower [lindex $cell 0]]
+        lassign [split $name _] kind tag
+        set index [expr {$tag eq "b" ? -1 : $tag}]
+        switch -- $kind {
+            xdb { set grid [list [expr {$index + 1}] 0] }
+            xdt { set grid [list [expr {$index + 1}] [expr {$span - 1}]] }
+            xdl { set grid [list 0 [expr {$index + 1}]] }
+            xdr { set grid [list [expr {$span - 1}] [expr {$index + 1}]] }
+        }
+        lassign $grid column row
+        foreach node {q qb} {
+            set x [dict get $plan ${node}_x]
+            set y [dict get $plan ${node}_y]
+            set x [expr {$column % 2 ? ($column + 1) * $width - $x : $column * $width + $x}]
+            set y [expr {$row % 2 ? ($row + 1) * $height - $y : $row * $height + $y}]
+            set x [bitcell::snap $x]
+            set y [bitcell::snap $y]
+            bitcell::patch m1 $x $y 0.14 0.14
+            box values ${x}um ${y}um ${x}um ${y}um
+            label ${name}_$node c m1
+        }
+    }
+
     # VSS shields on Metal2 between the facing bitlines of neighbouring columns, tied at every VSS rail
     for {set column 1} {$column < $span} {incr column} {
         set x [expr {$column * $width}]
