@@ -54,7 +54,7 @@ proc cell_deck {path header netlist celsius rails} {
     write_file $path $lines
 }
 
-# The array of cells/array.spice on the retention rail behind the pin's 50 ohm and 100 pF, wordlines
+# The array (its cells named as in cells/array.spice) on the retention rail behind the pin's 50 ohm and 100 pF, wordlines
 # low, bitlines at the rail, a checkerboard in the cells and zeros in the dummy ring.
 proc array_deck {path header netlist array vret} {
     set stream [open $array]
@@ -69,14 +69,25 @@ proc array_deck {path header netlist array vret} {
         error "$array: no bitcell instances"
     }
 
-    set lines [list "array retention leakage on a $vret V rail" ".include $header" ".include $netlist" ".include $array" ""]
+    # The array comes with the netlist, drawn and extracted (flat, so cell x0_1's Q is x0_1_q) or
+    # as its schematic.
+    set stream [open $netlist]
+    set text [read $stream]
+    close $stream
+    if {![regexp -nocase -line {^\.subckt\s+array\s} $text]} {
+        error "$netlist: no array subcircuit"
+    }
+    set flat [regexp -nocase {\sx0_0_q\s} $text]
+
+    set lines [list "array retention leakage on a $vret V rail" ".include $header" ".include $netlist" ""]
     lappend lines "VRETSRC vret_src 0 $vret" "RRET vret_src VDDA 50" "CRET VDDA 0 100p"
     lappend lines "XARR [lrepeat 32 VDDA] [lrepeat 16 0] VDDA 0 array" ""
     foreach name $cells {
         set one [expr {[regexp {^(\d+)_(\d+)$} $name -> row col] && ($row + $col) % 2}]
         set q [expr {$one ? $vret : 0}]
         set qb [expr {$one ? 0 : $vret}]
-        lappend lines ".ic v(xarr.x$name.q)=$q v(xarr.x$name.qb)=$qb"
+        set separator [expr {$flat ? "_" : "."}]
+        lappend lines ".ic v(xarr.x$name${separator}q)=$q v(xarr.x$name${separator}qb)=$qb"
     }
     lappend lines "" ".save i(vretsrc)" ".tran 1n 2u"
     lappend lines ".meas tran i_early avg i(vretsrc) from=1u to=1.5u"

@@ -33,9 +33,10 @@ proc real_cell {netlist row bit} {
     return [expr {$netlist eq "full" || $row == 15 || $bit == 15}]
 }
 
+# The full macro runs on the extracted array, which is flat: cell x0_1's Q is x0_1_q there.
 proc cell_node {netlist row bit node} {
     if {$netlist eq "full"} {
-        return "xdut.xarr.x${row}_$bit.$node"
+        return "xdut.xarr.x${row}_${bit}_$node"
     }
     return "xdut.x${row}_$bit.$node"
 }
@@ -264,11 +265,12 @@ proc write_program {name} {
     }
     # the switched rails start discharged, as the macro is held in reset
     lappend lines ".ic v(xdut.vddp)=0 v(xdut.vddc)=0"
-    # the dummy ring holds a 0, so no cell starts balanced
+    # The dummy ring holds a 0, so no cell starts balanced. Its nodes carry these names as labels in
+    # the drawn array.
     if {$netlist eq "full"} {
         foreach cell [loads::ring_cells] {
             set dummy [string tolower [lindex $cell 0]]
-            lappend lines ".ic v(xdut.xarr.x$dummy.q)=0 v(xdut.xarr.x$dummy.qb)={vret}"
+            lappend lines ".ic v(xdut.xarr.x${dummy}_q)=0 v(xdut.xarr.x${dummy}_qb)={vret}"
         }
     }
     lappend lines "" "* time marks, s"

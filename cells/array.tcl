@@ -45,7 +45,7 @@ foreach cell [loads::ring_cells] {
 
 lappend lines ""
 if {!$bare} {
-    lappend lines "* estimated wire loads, see cells/loads.tcl"
+    lappend lines "* wire loads taken from the extracted array, see cells/loads.tcl"
     foreach net [concat $bl $blb] {
         lappend lines "XW$net $net VSS cparasitic c=[loads::ff $loads::bl_wire_ff]"
     }

@@ -11,8 +11,10 @@ XPDR QB Q  VSS VSS sg13_lv_nmos w=0.50u l=0.18u
 XPGL BL  WL Q  VSS sg13_lv_nmos w=0.22u l=0.13u
 XPGR BLB WL QB VSS sg13_lv_nmos w=0.22u l=0.13u
 
-* pull-up, widened for the lowest DRV the sf_cold write margin allows (110 mV at 3 sigma, 100 mV needed)
-XPUL Q  QB VDDA VDDA sg13_lv_pmos w=0.30u l=0.13u
-XPUR QB Q  VDDA VDDA sg13_lv_pmos w=0.30u l=0.13u
+* pull-up, widened for DRV as far as the sf_cold write margin allows with room left for a macro write
+* At 0.30 um the 3-sigma margin is 110 mV against 100 mV needed, within the sampling error of 40 runs
+* and above what the macro's own wordline gives, so we stop at 0.26 um.
+XPUL Q  QB VDDA VDDA sg13_lv_pmos w=0.26u l=0.13u
+XPUR QB Q  VDDA VDDA sg13_lv_pmos w=0.26u l=0.13u
 
 .ends bitcell

@@ -1,22 +1,19 @@
-# Estimated array wire loads, until the array is drawn and extracted
+# Array loads of the critical netlist, which keeps row 15 and column 15 as cells
 #
-# We assume a cell pitch of 2.8 um along the wordline and 1.8 um along the bitline (a logic-rule
-# 6T cell of about 5 um2), an 18 x 18 footprint with the dummy ring, and 0.2 fF/um for a minimum
-# wire with its neighbours. The per-cell loads are the access devices' gate and drain capacitance at
-# the cell's sizes.
+# The wire figures are from the extracted array (`make wire-loads`: BL0 14.76 fF, BLB0 14.57 fF, WL0
+# 20.06 fF, VDDA 279.3 fF), typed in here and to be taken again whenever the cell is redrawn. The
+# per-cell loads are the access devices' gate and drain capacitance at the cell's sizes, which the
+# extraction leaves to the device models. The periphery's column lines are still estimated, from the
+# drawn pitch of 4.28 um and 0.2 fF/um for a minimum wire with its neighbours.
 
 namespace eval loads {
-    variable pitch_x_um 2.8
-    variable pitch_y_um 1.8
+    variable pitch_x_um 4.28
     variable wire_ff_per_um 0.2
-    variable span 18
 
-    # bitline, one column of 18 cells
-    variable bl_wire_ff [expr {$span * $pitch_y_um * $wire_ff_per_um}]
-    # wordline, one row of 18 cells
-    variable wl_wire_ff [expr {$span * $pitch_x_um * $wire_ff_per_um}]
-    # VDDA mesh, a strap on every row and every column
-    variable vdda_wire_ff [expr {2 * $span * $span * ($pitch_x_um + $pitch_y_um) / 2.0 * $wire_ff_per_um}]
+    variable bl_wire_ff 14.76
+    variable wl_wire_ff 20.06
+    variable vdda_wire_ff 279.3
+
     # periphery control lines across 16 columns (PRE_N, WDEN, SAE)
     variable column_line_ff [expr {16 * $pitch_x_um * $wire_ff_per_um}]
 
