@@ -142,10 +142,13 @@ module ctrl_periphery #(
       hazard("precharge against the write drivers");
   end
 
-  always @(negedge PRE_N) begin
+  // Half a nanosecond of precharge restores the bitlines.
+  always begin
+    wait (PRE_N === 1'b0);
     #0.5;
     if (PRE_N === 1'b0)
       bitlines_fresh = 1'b1;
+    wait (PRE_N !== 1'b0);
   end
 
   // writes
