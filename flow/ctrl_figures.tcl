@@ -36,7 +36,8 @@ proc ctrl_figures::router_log_violations {path} {
 # A worst slack from OpenSTA, in ns. With no constrained path it gives about 1e30, which is no
 # figure.
 proc ctrl_figures::slack {value} {
-    if {![string is double -strict $value] || abs($value) > 1e3} {
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    if {![regexp $number $value] || abs($value) > 1e3} {
         error "worst slack is not a finite time: $value"
     }
     return [format %.4f $value]
