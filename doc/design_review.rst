@@ -48,8 +48,8 @@ Findings of the first review
      - The HA to HR handover is a self-timed break-before-make in the header drivers, started by the
        one level RET. Reset leaves the controller in retention through the same handover.
      - The pattern benches stop the clock right after the sleep edge and hold for 3 us. The
-       controller's sequence checks in Icarus (clock stopped after every edge, reset in every state)
-       come with its logic bench, which is listed as pending.
+       ctrl_bench row stops the clock after every edge of the sequence, resets in every state,
+       toggles SLEEP every cycle and fails if HA and HR could be on together. Covered now.
    * - L2
      - high
      - ss_cold, SLEEP falls just after an edge and the master waits for READY. The read lands at the
@@ -58,7 +58,8 @@ Findings of the first review
        combinational from the latched SLEEP, so the first read is taken at the third edge after the
        SLEEP pin falls.
      - wake changes SLEEP 1 ns after the preceding edge, holds CE high, and measures t_wake_ns from
-       the SLEEP pin at ss_cold, both temperature ends. Covered now.
+       the SLEEP pin at ss_cold, both temperature ends. ctrl_bench checks that the read is taken at
+       exactly the third edge. Covered now.
    * - L3
      - medium
      - Retention with VDDL at 1.08 V and VDD at 1.32 V, and power-up with VRET present.
