@@ -120,8 +120,8 @@ taken, so the clocks into the isolation gates are low then, and WLR and DONE are
 latch enables and PRE_N inside the low phase. Left in, they made a first run of the flow put twelve
 delay gates (8 ns at the slow corner) into AWAKE, and setup then failed.
 
-Run F1 is `signoff sim signoff/bailrail.toml ctrl_flow --corner tt -j 1` at commit e30c530 (51 s wall
-time).
+Run F1 is `signoff sim signoff/bailrail.toml ctrl_flow --corner tt -j 1` at commit 3613cae, which
+takes about a minute of wall time.
 
 | Figure | Slow | Fast |
 |---|---|---|
@@ -145,13 +145,15 @@ to the GDS, and neither `make lvs` nor the flow's DRC was run.
 | ctrl_setup_fast, ctrl_hold_fast | slack (ns) | 1.565, 0.110 | F1 |
 
 Run B1 is `signoff sim signoff/bailrail.toml ctrl_bench --corner tt -j 1` and the same for
-`ctrl_reset`, at commit e30c530, about a second each. In the wake case of B1 the first read was taken
+`ctrl_reset`, at commit 3613cae, about a second each. In the wake case of B1 the first read was taken
 29.0 ns after SLEEP fell (logic, with the stand-in's delays). The transistor figure is the wake
 bench's `t_wake_ns`.
 
 The planted fault `tests/faults/latch_open_under_wordline.patch` drops WLR from the gated
 controller's latch enable. The latches then open at the falling edge while the row is still open,
-and the bench reports 552 failures, nearly all of them an address moving under an open wordline.
+and the bench reports 552 failures, nearly all of them an address moving under an open wordline
+(`tclsh benches/ctrl_logic.tcl ctrl_bench` on a patched copy of commit 3613cae). The faults check of
+signoff was not run here, because it starts with a clean run of every bench.
 
 ## Known limits
 
