@@ -176,12 +176,8 @@ module ctrl_periphery #(
       write_start = $realtime;
     end else if (writing) begin
       writing = 1'b0;
-      if ($isunknown(open_row))
-        ;
-      else if ($realtime - write_start >= T_WRITE && wordline !== 1'bx && WDEN !== 1'bx)
-        mem[open_row] = DL;
-      else
-        mem[open_row] = 'x;
+      if (!$isunknown(open_row))
+        mem[open_row] = ($realtime - write_start >= T_WRITE && wordline !== 1'bx && WDEN !== 1'bx) ? DL : 'x;
       bitlines = 'x;
     end
 

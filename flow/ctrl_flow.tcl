@@ -24,7 +24,7 @@ proc run {log args} {
 
 # netlists of make ctrl
 # The flow places the very netlists that the transistor benches simulate, so it starts after
-# synthesis. The latch enables keep their WDEN term only through flow/ctrl_synth.tcl.
+# synthesis, and the latch enables keep the WDEN term that flow/ctrl_synth.tcl holds on to.
 file delete -force $work
 file mkdir $work
 run $work/ctrl.log make -C $root ctrl

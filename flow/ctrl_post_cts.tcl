@@ -1,6 +1,6 @@
 # Timing repair once the clock tree is built
-# The flow's own repair after CTS is skipped, because it times the ports against an ideal clock.
-# The SDC is read again here with the tree in place, and SDC_FILE is no longer set at this point.
+# The SDC is read again with the tree built, so the clock is propagated while timing is repaired.
+# SDC_FILE is no longer set at this point, so the path comes as CTRL_SDC.
 set ::clock_tree_built 1
 source $::env(CTRL_SDC)
 repair_timing_helper
