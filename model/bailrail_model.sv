@@ -153,8 +153,17 @@ module bailrail #(
         mem[a_l] = d_l;
         lose_weak_bits();
       end else
-        Q <= #(T_CLK_Q) mem[a_l];
+        fork
+          drive_q(mem[a_l]);
+        join_none
     end
+
+  // A read lands T_CLK_Q after its edge, unless a sleep or reset edge has isolated Q meanwhile.
+  task automatic drive_q(input logic [15:0] word);
+    #(T_CLK_Q);
+    if (awake)
+      Q <= word;
+  endtask
 
   // sleep and wake
   // Q is low while isolated and undefined from the release until the first read.

@@ -1,9 +1,9 @@
 // The gated part of the controller, on the switched rail VDDC. Every input of the macro is taken by
 // a latch that is open while CLK is low and the last access has ended, and a cycle is taken at a
-// rising edge where CE and READY are both high. WLEN and WDEN gate the high phase, the sense
-// amplifiers fire at the falling edge, and precharge returns once the replica amplifier has
-// answered the toggle on RTOG and its wordline has fallen. Its flops are held in reset until AWAKE,
-// since they lose their state with the rail.
+// rising edge where CE and READY are both high. WLEN and WDEN gate the high phase, and the sense
+// amplifiers fire at the falling edge with the replica amplifier. Once the replica has answered the
+// toggle on RTOG and its wordline has fallen, the strobes end and precharge returns. Its flops are
+// held in reset until AWAKE, since they lose their state with the rail.
 
 module bailrail_ctrl (
   input  logic CLK, CE, WE,
@@ -60,11 +60,12 @@ module bailrail_ctrl (
 
   // sense and precharge
   // Both strobes end once the replica has answered, with precharge, rather than at the next rising
-  // edge, so the amplifiers restore well before the wordline driver draws on VDDP.
+  // edge, so the amplifiers restore well before the wordline driver draws on VDDP. The priming strobe
+  // after a wake runs for the whole low phase instead, since DONE has no defined value before it.
   always_comb begin
     done_ok = (DONE == rtog) && !WLR;
     SAE     = !CLK && act_rd && !done_ok;
-    SAER    = !CLK && (act || PRIME) && !done_ok;
+    SAER    = !CLK && (PRIME || (act && !done_ok));
     RTOG    = rtog;
     RTOGN   = !rtog;
     PRE_N   = WLEN || (act && !done_ok);
