@@ -110,19 +110,28 @@ if {[catch {
         bitcell::patch v1 [expr {$right_edge + $strap($net)}] $y_via $via $via
     }
 
-    # Names on the dummy ring's storage nodes. The dummies are interchangeable, so LVS can't give
-    # their nodes the schematic's names, and the benches need names to start each dummy holding a 0.
+    # Names on every cell's storage nodes, as the schematic's (x3_5_q for Q of cell X3_5), so the
+    # benches can set each cell's state. LVS can't name the dummies' nodes, since the dummies are
+    # interchangeable, and a drawn fault that breaks LVS would lose the names of the rest.
+    set named {}
+    for {set r 0} {$r < 16} {incr r} {
+        for {set c 0} {$c < 16} {incr c} {
+            lappend named [list x${r}_$c [expr {$c + 1}] [expr {$r + 1}]]
+        }
+    }
     foreach cell [loads::ring_cells] {
         set name x[string tolower [lindex $cell 0]]
         lassign [split $name _] kind tag
         set index [expr {$tag eq "b" ? -1 : $tag}]
         switch -- $kind {
-            xdb { set grid [list [expr {$index + 1}] 0] }
-            xdt { set grid [list [expr {$index + 1}] [expr {$span - 1}]] }
-            xdl { set grid [list 0 [expr {$index + 1}]] }
-            xdr { set grid [list [expr {$span - 1}] [expr {$index + 1}]] }
+            xdb { lappend named [list $name [expr {$index + 1}] 0] }
+            xdt { lappend named [list $name [expr {$index + 1}] [expr {$span - 1}]] }
+            xdl { lappend named [list $name 0 [expr {$index + 1}]] }
+            xdr { lappend named [list $name [expr {$span - 1}] [expr {$index + 1}]] }
         }
-        lassign $grid column row
+    }
+    foreach cell $named {
+        lassign $cell name column row
         foreach node {q qb} {
             set x [dict get $plan ${node}_x]
             set y [dict get $plan ${node}_y]
