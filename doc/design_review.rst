@@ -3,7 +3,8 @@ Design review
 
 The plan was worked through twice before any circuit existed, with only the specification and the
 plan at hand, by taking concrete cases through it step by step. The first pass gave the findings O1 to
-B5, the second the cases R1 to R4. Each row
+B5, the second the cases R1 to R4. The first cut was then reviewed from its runs, which gave the
+cases G1 to Q1 and changed the architecture (the controller is now split across two rails). Each row
 gives the failing case, its severity, what the design does about it, and the bench or run that covers
 it now. Figures named here come from the runs listed in the README's results table.
 
@@ -152,3 +153,98 @@ All four cases held for the plan as it stood. The design now handles each of the
      - The retention bench ran at the corner's supply, so idle power was taken at 1.32 V or 1.08 V.
      - The retention bench holds its own supply at 1.2 V at every corner, for idle and retention alike.
      - retention, every corner, both temperatures. Covered now.
+
+Review of the first cut
+-----------------------
+
+These cases came from the first cut's own runs, taken through the plan again. G1 to G3 review the
+split controller, which is a change of architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Coverage and status
+   * - G1
+     - high
+     - Retention at sf_cold, 85 C. The controller's 69 cells stay at 1.2 V on VDDL and are 78 % of
+       retention power, so the ratio is 47.6 %.
+     - The controller is split. bailrail_wake (15 cells: the sleep latch, the AWAKE, PRIME and header
+       flops, RET, PON, CLAMP and ISO, and the isolation gates) stays on VDDL. bailrail_ctrl (59
+       cells) sits on VDDC behind HC, a 16 um long-channel PMOS switched with HP. VDDP and VDDC are
+       pulled to VSS in retention.
+     - retention prints ratio_pct with i_vddl_na, i_hc_na, vddc_mv and vddc_drift_mv at every
+       corner and both temperatures; the headers block test checks that VDDC is within 2 % of VDD
+       10 ns after PON. The row is met (worst figure in the README).
+   * - G2
+     - high
+     - VDDC is off while its outputs float. WDEN or WLEN drifting up would open a write driver or a
+       wordline on the held array, and a floating PRE_N would leave the bitlines floating.
+     - WLEN, WDEN and PRE_N pass through AND gates with AWAKE on VDDL, and the PRE_N and WDEN line
+       drivers sit on VDDA, so they hold their lines low in retention. AL, DL, DLN, SAE, SAER, RTOG
+       and RTOGN reach only blocks on VDDP, which is off with VDDC, or the write drivers' lower
+       devices, which WDEN cuts, so they are not isolated.
+     - ctrl_bench checks the held levels in every sequence state; retention, wake and the pattern
+       benches run the transistors through entry and wake.
+   * - G3
+     - medium
+     - The gated flops power up in a random state at the first wake edge, and DONE has no defined
+       value after VDDP returns, so the first cycle could start with a stale toggle or precharge held
+       off.
+     - The gated flops are reset while AWAKE is low. PRIME fires the replica for the whole low phase
+       after the release, so DONE matches the reset toggle before the first cycle.
+     - wake at ss_cold, both temperature ends, and pattern_crit at every corner; ctrl_bench resets in
+       every state.
+   * - W1
+     - high
+     - Write after a read at ss_cold. VDDP fell to 0.893 V as the 17 amplifiers restored at the rising
+       edge while the wordline driver drew from the same rail, so WL15 sat near 0.90 V as the cell
+       flipped. The write-margin bench drives the wordline from an ideal 1.08 V and does not see it.
+     - The strobes now end once the replica has answered, with precharge, in the low phase, so the
+       restore is over before the next rising edge.
+     - The macro_write row runs the access program (row 15 read, then written, both ways) on the
+       critical netlist with 5 mismatch samples at sf_cold, and pattern_crit runs at every corner.
+   * - P1
+     - medium
+     - The precharge margin was 0.22 ns at ss_cold. The replica resolved before SAE reached half rail,
+       as SAER came from two small cells driving one amplifier and SAE from an and2_1 driving 16.
+     - SAE and SAER get equal strobe drivers on VDDP, and SAER carries 15 copies of an amplifier's
+       SAE load and a copy of the SAE line. PRE_N and WDEN get drivers on VDDA, and WLEN a buffer in
+       the row decoder.
+     - access prints precharge_margin_ns at ss_cold, both temperature ends, and pattern_crit prints it
+       on the read of row 15 at every corner, ff_hot included.
+   * - A1
+     - medium
+     - Active power left out the controller's drive of about 0.5 pF of periphery lines from VDDL,
+       estimated at 40 to 45 uW.
+     - The line drivers of P1 draw that drive from VDDA and VDDP, so active power counts it. AL, DL,
+       DLN, RTOG and RTOGN, one or two gates each, are still driven by the controller.
+     - active prints p_active_uw and, for comparison, the controller's p_ctrl_uw.
+   * - O2
+     - high
+     - The pattern benches only wrote row r + 1 after reading row r, so a write followed by a read of
+       a row holding the opposite word was never run.
+     - The pattern programs add W(8) then R(9), and W(10) then R(11). In the checkerboard each of
+       those rows holds the opposite word of the row written before it.
+     - pattern_crit at every corner (ss_cold and ff_hot among them) and pattern_full.
+   * - V1
+     - medium
+     - VDDA rose above VDD at the sleep edge right after a read (+286 to +323 mV, 1.64 V at ff_hot)
+       and at the first untaken edge after a read (+84 to +161 mV), on the critical netlist.
+     - The amplifiers' restore kicks the bitlines up through the input pairs, about 60 fC into VDDA
+       through precharge, and HA's gate couples into VDDA as HA turns off. VDDA had only the array's
+       capacitance. It now has 2 pF of MIM decoupling in the headers block, and the restore happens
+       in the low phase with HA firmly on.
+     - retention, pattern_crit and pattern_full print vdda_over_vdd_mv, the peak of VDDA over VDD
+       through the whole run.
+   * - Q1
+     - low
+     - Q drops 0.33 to 0.75 ns after a sleep or reset edge, which a master sampling Q at that edge
+       could miss.
+     - None in the circuit. The README gives Q's hold time after those edges, with the input timing
+       and loads of the benches.
+     - pattern benches (Q sampled at the end of each cycle).
