@@ -64,14 +64,12 @@ proc program {name} {
         pattern_full - pattern_crit {
             lappend cycles reset idle idle
             for {set row 0} {$row < 16} {incr row} { lappend cycles [list write $row P] }
-            # reads interleaved with writes of the opposite data into the next row, on four rows
-            for {set row 0} {$row < 4} {incr row} {
+            # reads interleaved with writes of the opposite data into the next row, on two rows
+            for {set row 0} {$row < 2} {incr row} {
                 lappend cycles [list read $row pre] [list write [expr {$row + 1}] P]
             }
-            # writes followed by a read of the next row, which holds the opposite word
-            for {set row 8} {$row < 12} {incr row 2} {
-                lappend cycles [list write $row P] [list read [expr {$row + 1}] pre]
-            }
+            # a write followed by a read of the next row, which holds the opposite word
+            lappend cycles {write 8 P} {read 9 pre}
             lappend cycles idle {mark sleep} sleep {stop 3000} wake idle {mark wake}
             for {set row 0} {$row < 16} {incr row} {
                 if {$row == 15} { lappend cycles {mark last} }

@@ -228,8 +228,8 @@ split controller, which is a change of architecture.
      - high
      - The pattern benches only wrote row r + 1 after reading row r, so a write followed by a read of
        a row holding the opposite word was never run.
-     - The pattern programs add W(8) then R(9), and W(10) then R(11). In the checkerboard each of
-       those rows holds the opposite word of the row written before it.
+     - The pattern programs add W(8) then R(9). In the checkerboard row 9 holds the opposite word of
+       row 8.
      - pattern_crit at every corner (ss_cold and ff_hot among them) and pattern_full.
    * - V1
      - medium

@@ -3,7 +3,8 @@
 #
 #   tclsh doc/walltime.tcl ?RUN_FOLDER? ?RUN_NAME?      (default build/signoff/bailrail)
 #
-# A run's time is from its deck (run.sp, written as the run starts) to the last write of its log.
+# A run's time is from its deck (run.sp, written as the run starts) to the last write of its log,
+# and for a command bench from its command line (command.log.cmd) to the last write of command.log.
 
 if {$argc > 2} {
     puts stderr "usage: walltime.tcl ?RUN_FOLDER? ?RUN_NAME?"
@@ -11,14 +12,14 @@ if {$argc > 2} {
 }
 set folder [expr {$argc > 0 ? [lindex $argv 0] : "build/signoff/bailrail"}]
 set label [expr {$argc > 1 ? [lindex $argv 1] : $folder}]
-set runs [glob -nocomplain -directory [file join $folder spec] */*/run.sp]
+set runs [glob -nocomplain -directory [file join $folder spec] */*/run.sp */*/command.log.cmd]
 if {![llength $runs]} {
     puts stderr "walltime.tcl: no runs under [file join $folder spec]"
     exit 1
 }
 
 foreach deck $runs {
-    set log [file rootname $deck].log
+    set log [expr {[file extension $deck] eq ".cmd" ? [file rootname $deck] : "[file rootname $deck].log"}]
     if {![file exists $log]} {
         puts stderr "walltime.tcl: $deck has no log"
         exit 1
