@@ -136,3 +136,37 @@ absurd values, and their product overflows.
 Fix: the retention and active benches average the pin current alone and multiply by the source voltage.
 The 2 ohm drop this leaves out is under 0.2 % of the power.
 Run: `signoff sim signoff/bailrail.toml retention` at commit 04f47b3, fs_hot, 27 C.
+
+## Dummy cells lose their state on the extracted array
+
+Symptom: once the full macro ran on the extracted array, the retention bench at tt, 27 C stopped with
+".ic syntax error" on the dummy ring's nodes, and without those lines it stopped with "Timestep too
+small ... node sup" at 25.9 ns, as VDDA came up on the first wake.
+Cause: the extraction names a net after the schematic only where LVS can match it uniquely. The 68
+dummy cells are interchangeable, so their storage nodes came out as net_9_41_53_655 and the like, and
+the benches could no longer start them holding a 0. Balanced, they sat metastable while VDDA ramped.
+Fix: layout/array.tcl labels both storage nodes of every cell with the schematic's name (x3_5_q,
+xdb_0_qb), so the names hold even when a drawn fault breaks LVS.
+Run: `signoff sim signoff/bailrail.toml retention --corner tt --at temp=27` at commit bd2194b's parent
+and again after the labels (10.43 %, no stop).
+
+## DONE undefined after a wake
+
+Symptom: after the strobes were made to end on the replica's answer, the controller bench reported 93
+failures, PRE_N unknown from the first cycle after each wake.
+Cause: SAER was gated by the replica's answer on the priming cycle too, but after VDDP returns DONE has
+no defined value, so neither the strobe nor precharge could resolve. The transistors hide this, because
+the skewed latch powers up the same way every time.
+Fix: the priming strobe runs for the whole low phase, as before, and only the strobes of taken cycles
+end on the replica's answer.
+Run: `tclsh benches/ctrl_logic.tcl ctrl_bench` at commit 9944e7d and after the change.
+
+## A drawn fault crashed the model bench
+
+Symptom: with the planted fault that ties the dummy rows' wordlines to VDDA, the model bench stopped
+with "Timestep too small ... node vdda" instead of reporting a leakage error.
+Cause: the fault breaks LVS, so the extraction named no storage node after the schematic and every
+initial condition of the array was ignored (a warning only). The array started balanced.
+Fix: the same labels as above. The fault now gives a leakage error of 99.985 % at tt (52.9 uA against
+the model's 7.8 nA), which the model_leakage row catches.
+Run: `signoff sim signoff/bailrail.toml model --corner tt` on a patched copy, before and after the labels.
