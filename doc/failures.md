@@ -147,8 +147,8 @@ dummy cells are interchangeable, so their storage nodes came out as net_9_41_53_
 the benches could no longer start them holding a 0. Balanced, they sat metastable while VDDA ramped.
 Fix: layout/array.tcl labels both storage nodes of every cell with the schematic's name (x3_5_q,
 xdb_0_qb), so the names hold even when a drawn fault breaks LVS.
-Run: `signoff sim signoff/bailrail.toml retention --corner tt --at temp=27` at commit bd2194b's parent
-and again after the labels (10.43 %, no stop).
+Run: `signoff sim signoff/bailrail.toml retention --corner tt --at temp=27` on the work that became
+commit 2943e5a, before and after the dummies' labels (10.43 % after, no stop).
 
 ## DONE undefined after a wake
 
@@ -169,4 +169,5 @@ Cause: the fault breaks LVS, so the extraction named no storage node after the s
 initial condition of the array was ignored (a warning only). The array started balanced.
 Fix: the same labels as above. The fault now gives a leakage error of 99.985 % at tt (52.9 uA against
 the model's 7.8 nA), which the model_leakage row catches.
-Run: `signoff sim signoff/bailrail.toml model --corner tt` on a patched copy, before and after the labels.
+Run: `signoff sim signoff/bailrail.toml model --corner tt` on a patched copy of commit 9944e7d (dummy
+labels only) and of commit 15b5167 (every cell labelled).
