@@ -19,12 +19,15 @@ XDUT CLK RST_N CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12
 .meas tran vret_end find v(vret) at={t_wake-30n}
 .meas tran vdda_hold_mv param='(vdda_end-vret_end)*1000'
 
-* VDDA above VDD anywhere in the run
-.meas tran vdda_over_vdd_mv max par('(v(xdut.vdda)-v(vdd))*1000')
-
 .control
 * quit ends the batch run here, so the transient is not run a second time
 run
+
+* VDDA above VDD anywhere in the run
+* It is taken here, since a .meas on par() finds no vector once .control runs the analysis.
+let vdda_over = (v(xdut.vdda)-v(vdd))*1000
+meas tran vdda_over_vdd_mv max vdda_over
+
 wrdata waves.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.vdda) v(vret)
 quit
 .endc
