@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all generated check-generated test main signoff clean layout rules wire-loads layout-plot
+.PHONY: all generated check-generated test main signoff clean layout rules wire-loads layout-plot crossings sense-margin
 
 all: ctrl generated layout
 
@@ -54,6 +54,33 @@ test: all $(VENV)/ready
 main: all $(VENV)/ready
 	signoff sim signoff/bailrail.toml pattern_full --corner tt --at pat=0
 	$(PYTHON) benches/plot_waves.py build/signoff/bailrail.sim.pattern_full/spec/pattern_full build/main/pattern_full.png
+
+# Block testbenches and the access bench once at the crossings of the corners, outside CI. Every
+# crossing runs even when an earlier one fails, and the target fails at the end if any did.
+BLOCK_CROSSINGS := ss/wcs/1.08/-20 ss/bcs/1.08/-20 ss/bcs/1.08/85 ss/wcs/1.08/85 ff/bcs/1.08/85 ff/wcs/1.08/85 \
+	ff/wcs/1.32/85 sf/typ/1.08/-20 sf/typ/1.08/85 fs/typ/1.08/-20 fs/typ/1.08/85
+
+crossings: all $(VENV)/ready
+	rm -rf build/crossings && mkdir -p build/crossings
+	status=0; \
+	for crossing in $(BLOCK_CROSSINGS); do \
+		log=build/crossings/blocks_$$(echo $$crossing | tr / _).log; \
+		BLOCK_CROSSING=$$crossing $(PYTHON) -m pytest -q -rA -s -k "senseamp or headers" tests/test_blocks.py > $$log 2>&1 \
+			|| status=1; \
+		echo "blocks $$crossing: $$(tail -n 1 $$log)"; \
+	done; \
+	signoff sim benches/records.toml access --corner ss_passives_bcs --at vdd=1.08 --at temp=-20,85 -j 2 \
+		--out build/crossings/access_ss || status=1; \
+	signoff sim benches/records.toml access --corner ff_hot,ff_passives_wcs --at vdd=1.08 --at temp=85 -j 2 \
+		--out build/crossings/access_ff || status=1; \
+	signoff sim benches/records.toml access --corner sf_cold,fs_hot --at vdd=1.08 --at temp=-20,85 -j 2 \
+		--out build/crossings/access_skewed || status=1; \
+	exit $$status
+
+# bitline split at SAE (ss_cold, ff_hot) and the sense amplifier's offset, 40 samples at each corner
+sense-margin: all
+	signoff sim benches/records.toml sae_split --corner ss_cold,ff_hot -j 2 --out build/sense_margin/split
+	signoff sim benches/records.toml sense_offset -j 2 --out build/sense_margin/offset
 
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -15,6 +15,8 @@ CORNERS = {
     "fs": ("mos_fs", "cap_typ"),
 }
 
+PASSIVE_CORNERS = ("typ", "bcs", "wcs")
+
 OSDI_MODELS = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
 # Lines that mean a run or a measure went wrong. A failed measure keeps its old value, so it
@@ -50,15 +52,24 @@ def pdk_root():
     return models
 
 
-def model_lines(corner="tt", mismatch=False):
+def model_lines(corner="tt", mismatch=False, cap=None, res=None):
+    """Model lines for a process corner. cap and res, when given, cross the passives against it."""
     if corner not in CORNERS:
         raise SpiceError(f"unknown corner {corner!r}, expected one of {sorted(CORNERS)}")
-    mos, cap = CORNERS[corner]
+    mos, cap_section = CORNERS[corner]
+    for name, value in (("cap", cap), ("res", res)):
+        if value is not None and value not in PASSIVE_CORNERS:
+            raise SpiceError(f"unknown {name} corner {value!r}, expected one of {list(PASSIVE_CORNERS)}")
+    if cap is not None:
+        cap_section = f"cap_{cap}"
     if mismatch:
         mos += "_mismatch"
     models = pdk_root() / "models"
+    libraries = [("cornerMOSlv.lib", mos), ("cornerCAP.lib", cap_section)]
+    if res is not None:
+        libraries.append(("cornerRES.lib", f"res_{res}"))
     lines = []
-    for name, section in (("cornerMOSlv.lib", mos), ("cornerCAP.lib", cap)):
+    for name, section in libraries:
         path = models / name
         if not path.is_file():
             raise SpiceError(f"model library missing: {path}")
@@ -94,7 +105,7 @@ def absolute_includes(text, base):
     return "\n".join(out) + "\n"
 
 
-def prepare_deck(path, corner="tt", temp=27, mismatch=False, params=None, seed=None):
+def prepare_deck(path, corner="tt", temp=27, mismatch=False, params=None, seed=None, cap=None, res=None):
     """Return the deck text with model lines, temperature and parameters after its title line."""
     path = Path(path)
     if not path.is_file():
@@ -107,7 +118,7 @@ def prepare_deck(path, corner="tt", temp=27, mismatch=False, params=None, seed=N
     title, _, body = text.partition("\n")
     if re.search(r"^\s*\.lib\s+\S*corner(MOSlv|CAP)\.lib", body, re.IGNORECASE | re.MULTILINE):
         raise SpiceError(f"{path} loads corner models itself; leave them to run_deck")
-    header = model_lines(corner, mismatch)
+    header = model_lines(corner, mismatch, cap, res)
     header.append(f".temp {float(temp)}")
     # rndseed in .spiceinit does not reach the kit's agauss draws, the seed option does
     if seed is not None:
@@ -137,7 +148,7 @@ def check_log(log, returncode, deck):
         raise SpiceError(f"{deck}: " + "; ".join(problems[:10]))
 
 
-def run_deck(path, corner="tt", temp=27, mismatch=False, params=None, timeout=600, seed=None):
+def run_deck(path, corner="tt", temp=27, mismatch=False, params=None, timeout=600, seed=None, cap=None, res=None):
     """Run one deck in a fresh folder and return the log text. Raises on any error.
 
     With mismatch=True the kit draws every device's mismatch, and seed fixes the draw.
@@ -145,7 +156,7 @@ def run_deck(path, corner="tt", temp=27, mismatch=False, params=None, timeout=60
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise SpiceError("ngspice not found on PATH")
-    deck = prepare_deck(path, corner, temp, mismatch, params, seed)
+    deck = prepare_deck(path, corner, temp, mismatch, params, seed, cap, res)
     with tempfile.TemporaryDirectory(prefix="spice_") as folder:
         write_spiceinit(folder)
         deck_path = Path(folder, Path(path).name)
@@ -177,3 +188,25 @@ def measures(log):
     if not found:
         raise SpiceError("no measures in the ngspice log")
     return found
+
+
+def parse_crossing(text):
+    """Read a crossing written as PROCESS/PASSIVES/VDD/TEMP, for example ff/wcs/1.08/85.
+
+    PASSIVES is the corner of the MIM capacitors and the resistors together.
+    """
+    parts = text.strip().split("/")
+    if len(parts) != 4:
+        raise SpiceError(f"crossing {text!r} is not PROCESS/PASSIVES/VDD/TEMP")
+    process, passives, vdd, temp = parts
+    if process not in CORNERS:
+        raise SpiceError(f"crossing {text!r}: unknown process {process!r}, expected one of {sorted(CORNERS)}")
+    if passives not in PASSIVE_CORNERS:
+        raise SpiceError(f"crossing {text!r}: unknown passive corner {passives!r}, expected one of {list(PASSIVE_CORNERS)}")
+    try:
+        vdd, temp = float(vdd), float(temp)
+    except ValueError as exc:
+        raise SpiceError(f"crossing {text!r}: supply and temperature must be numbers") from exc
+    if not 0.5 <= vdd <= 2.0 or not -60 <= temp <= 175:
+        raise SpiceError(f"crossing {text!r}: {vdd} V or {temp} C is out of range")
+    return {"corner": process, "cap": passives, "res": passives, "vdd": vdd, "temp": temp}

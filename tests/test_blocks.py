@@ -1,14 +1,27 @@
 """Block testbenches for the sense amplifier and the headers, and tests of the ngspice helper."""
 
+import os
 from pathlib import Path
 
 import pytest
 
 import spice_models
-from spice_models import SpiceError, measures, run_deck
+from spice_models import SpiceError, measures, parse_crossing, run_deck
 
 BLOCKS = Path(__file__).parent / "cases" / "blocks"
-VDD = 1.2
+
+# BLOCK_CROSSING (PROCESS/PASSIVES/VDD/TEMP, for example ff/wcs/1.08/85) moves the block
+# testbenches from typical to one crossing of the corners; `make crossings` sets it.
+CROSSING = parse_crossing(os.environ["BLOCK_CROSSING"]) if os.environ.get("BLOCK_CROSSING") else None
+VDD = CROSSING["vdd"] if CROSSING else 1.2
+HEADER_TEMPS = [CROSSING["temp"]] if CROSSING else [27, 85]
+
+
+def run_block(deck, temp=27):
+    if CROSSING is None:
+        return measures(run_deck(deck, temp=temp))
+    return measures(run_deck(deck, corner=CROSSING["corner"], temp=CROSSING["temp"], params={"vdd": VDD},
+                             cap=CROSSING["cap"], res=CROSSING["res"]))
 
 
 def report(title, figures, names):
@@ -41,6 +54,29 @@ def test_rc_known_answer(tmp_path):
     figures = measures(run_deck(write_deck(tmp_path, RC_DECK)))
     assert figures["t_half"] == pytest.approx(0.693e-9, rel=0.02)
     assert figures["v_end"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("cap, scale", [("bcs", 0.9), ("wcs", 1.1)])
+def test_cap_corner_scales_the_capacitor(tmp_path, cap, scale):
+    figures = measures(run_deck(write_deck(tmp_path, RC_DECK), cap=cap, res=cap))
+    assert figures["t_half"] == pytest.approx(0.693e-9 * scale, rel=0.02)
+
+
+def test_unknown_cap_corner_raises(tmp_path):
+    with pytest.raises(SpiceError, match="cap corner"):
+        run_deck(write_deck(tmp_path, RC_DECK), cap="nokit")
+
+
+def test_crossing_is_read():
+    assert parse_crossing("ff/wcs/1.08/85") == {"corner": "ff", "cap": "wcs", "res": "wcs", "vdd": 1.08, "temp": 85}
+    assert parse_crossing("ss/bcs/1.08/-20")["temp"] == -20
+
+
+@pytest.mark.parametrize("text", ["ff/wcs/1.08", "slow/wcs/1.08/85", "ff/nokit/1.08/85", "ff/wcs/high/85",
+                                  "ff/wcs/1.08/850", ""])
+def test_garbled_crossing_raises(text):
+    with pytest.raises(SpiceError, match="crossing"):
+        parse_crossing(text)
 
 
 def test_failed_measure_raises(tmp_path):
@@ -148,7 +184,7 @@ def test_error_lines_are_caught():
 
 @pytest.fixture(scope="module")
 def senseamp():
-    return measures(run_deck(BLOCKS / "senseamp_tb.sp"))
+    return run_block(BLOCKS / "senseamp_tb.sp")
 
 
 def test_senseamp_splits(senseamp):
@@ -199,9 +235,9 @@ def test_senseamp_vddp_off(senseamp):
 
 # headers
 
-@pytest.fixture(scope="module", params=[27, 85], ids=["27C", "85C"])
+@pytest.fixture(scope="module", params=HEADER_TEMPS, ids=[f"{temp:g}C" for temp in HEADER_TEMPS])
 def headers(request):
-    figures = measures(run_deck(BLOCKS / "headers_tb.sp", temp=request.param))
+    figures = run_block(BLOCKS / "headers_tb.sp", temp=request.param)
     figures["temp"] = request.param
     return figures
 
@@ -239,7 +275,7 @@ def test_headers_retention(headers):
            ["i_ha_off", "i_hp_off", "i_hc_off", "i_hr_ret", "vdda_above_vret", "q_return"])
     assert abs(headers["vdda_above_vret"]) <= 0.01, (
         f"VDDA sits {headers['vdda_above_vret']*1e3:.1f} mV from VRET 2.3 us after entry")
-    if headers["temp"] == 27:
+    if headers["temp"] <= 27:
         assert headers["i_ha_off"] <= 1e-9, f"HA leaks {headers['i_ha_off']*1e9:.2f} nA"
         assert headers["i_hp_off"] <= 1e-9, f"HP leaks {headers['i_hp_off']*1e9:.2f} nA"
         assert headers["i_hc_off"] <= 1e-9, f"HC leaks {headers['i_hc_off']*1e9:.2f} nA"
