@@ -62,9 +62,13 @@ Findings of the first review
    * - L3
      - medium
      - Retention with VDDL at 1.08 V and VDD at 1.32 V, and power-up with VRET present.
-     - The header gates are driven by gates on VDD inside the headers block. VDD and VDDL are one
-       supply in a chip.
-     - A power-up bench at ff_hot in both supply orders comes with the corner work. Not covered yet.
+     - The header gates are driven by inverters on VDD inside the headers block. VDD and VDDL are
+       one supply in a chip (separate pins only to measure). RST_N low holds the macro in retention,
+       and VDD must be up before VRET is applied.
+     - power_up ramps the supplies in both orders at ff_hot with RST_N low and holds the reset state,
+       the charge into VRET, HR's well current and the settled pin sink of the VDD-first order
+       (Power-up notes, Results). With VRET first, 28 uA flows from VRET into VDD until VDD rises, so that
+       order is excluded by the power-up rule. Covered now.
    * - L4
      - medium
      - Entry at ff_hot returns charge into VRET, and HR leaks into VRET while awake. A source-only

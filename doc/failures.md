@@ -109,3 +109,26 @@ just after the falling clock edge before the sleep edge, in every run since comm
 Cause: not found yet. The latch skew that cured the wake stops did not help here.
 Fix: none yet. The row is pending for its ratio anyway, and the stop is named in its reason.
 Run: `signoff sim signoff/bailrail.toml retention` at commit 9b0652e.
+
+## Cells stuck balanced at power-up
+
+Symptom: the first power-up runs ended with VDDA 140 mV below VRET and 4.3 uA flowing from VRET,
+although the headers had reached the reset state (ff_hot, both supply orders).
+Cause: the 31 real cells power up from 0 V with identical devices and no noise, so each sits at its
+metastable point with both pull-ups and pull-downs conducting.
+Fix: the power-up rows draw the kit's mismatch (five fixed seeds), as every real cell has its own.
+VDDA then ends 1.2 to 1.3 mV from VRET and VRET carries 62 to 69 nA.
+Run: `signoff sim signoff/bailrail.toml power_up --corner ff_hot --at order=0,1` without mismatch on
+the draft of the deck, then the rows with their samples at commit 91e6b37.
+
+## Timestep too small with par() in the measures
+
+Symptom: the sae_split deck stopped with "Timestep too small ... trouble with node sup" at 26.2 ns at
+ss_cold, -20 C, while the access deck, with the same netlist and stimulus, ran through.
+Cause: `find par(...) when ...` makes ngspice add a helper source and node for each expression, and the
+two that took the bitline difference were the only change to the circuit. One run each way, so the
+cause is likely rather than shown.
+Fix: the deck measures BL15 and BLB15 on their own and takes the difference in a `param` measure.
+It then ran at ss_cold and ff_hot.
+Run: `signoff sim CONFIG sae_split --corner ss_cold,ff_hot` on the draft with par() and
+on the deck of commit c1fe765.

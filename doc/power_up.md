@@ -1,0 +1,103 @@
+# Power-up notes
+
+The macro powers up into retention. RST_N resets the always-on controller on VDDL, so RET is high and
+PON low as soon as VDDL can hold a level. The header drivers sit on VDD, the same supply as VDDL in a
+chip, so they follow at once: HA and HP turn off, HR connects VDDA to VRET, and the small NMOS devices
+on RET pull VDDP and VDDC to VSS. CLAMP and ISO hold every wordline and Q low. Nothing leaves this
+state until RST_N is high and a rising clock edge takes SLEEP=0, which starts the ordinary wake.
+
+HR's n-well is on VDD, which is the highest rail once VDD is up. Before that the P+ source of HR
+sits on VRET above an unpowered well, and with both header gates near 0 V, HR and HA conduct from
+VRET into VDD. This is why VDD must come first.
+
+## Bench
+
+The power_up bench runs the critical netlist at ff_hot (ff, 1.32 V, 85 C, VRET 0.58 V), where the
+junctions and the subthreshold paths conduct most. The supplies are those of the other macro benches:
+VDD and VDDL share one source behind 2 ohm with an ammeter each, and VRET has 50 ohm and 100 pF on
+chip. The clock and every input are held low through their source impedance, as an unpowered master
+would hold them.
+
+| Time | Order 0 (VRET first) | Order 1 (VDD first) |
+|---|---|---|
+| 1 to 6 us | VRET ramps to 0.58 V | |
+| 1 to 11 us | | VDD and VDDL ramp to 1.32 V |
+| 16 to 26 us | VDD and VDDL ramp to 1.32 V | |
+| 16 to 21 us | | VRET ramps to 0.58 V |
+| 34 us | RST_N rises, clock stopped | RST_N rises, clock stopped |
+| 36 us | end | end |
+
+Pin currents are signed into the macro, so a negative current is a pin that sinks. Each pin's peak
+is logged both ways, and its settled average in three windows: the first supply alone (14 to 16 us),
+both supplies up with RST_N low (32 to 34 us), and after the release (35 to 36 us). HR's well current
+is the PSP model's body current (ibe), positive when the junction into the VDD well conducts forward.
+The reset state is checked at 34 us and again at 36 us.
+
+Every run draws the kit's mismatch (five fixed seeds). Without it the 31 real cells power up exactly
+balanced and stay there, drawing 4.3 uA through HR and leaving VDDA 140 mV below VRET. A real array
+resolves from its own mismatch within the ramp.
+
+## Rows
+
+| Row | Figure | Limit | Orders | Why |
+|---|---|---|---|---|
+| power_up_state | nodes out of the reset state | 0 | both | HA off and HR on (gates within 10 % of their rails), VDDA within 10 mV of VRET, VDDP and VDDC under 50 mV, Q and READY low |
+| power_up_vret_charge | charge returned into VRET | 2 pC | both | 2 pC lifts the 100 pF on-chip decoupling by the 20 mV of ripple in the retention budget, and a retention supply can only source |
+| power_up_well | peak forward current into HR's well | 1 uA | both | current the VRET supply must carry, held to a few times the macro's largest retention current (222 nA at fs_hot, 85 C) |
+| power_up_sink | largest settled pin sink | 1 uA | VDD first | as above, for current pushed back into any supply |
+
+The sink row holds only the order that the power-up rule allows. The VRET-first order is run and
+printed, and its sink is recorded below.
+
+## Results
+
+All figures are schematic, from `signoff sim signoff/bailrail.toml power_up` at commit 91e6b37, five
+samples in each order. Ranges give the least and greatest of the five.
+
+| Figure | Order 0 (VRET first) | Order 1 (VDD first) |
+|---|---|---|
+| VDD peak draw, peak sink (uA) | 0.26 to 0.32, -27.8 to -28.3 | 0.26 to 0.32, -0.21 to -0.22 |
+| VDDL peak draw, peak sink (uA) | 92.7 to 96.2, -42.0 to -42.6 | 92.7 to 96.2, -42.0 to -42.6 |
+| VRET peak draw, peak sink (uA) | 37.3 to 37.9, none | 12.4 to 12.5, -0.64 to -0.65 |
+| VDD settled, first supply alone (uA) | -27.8 to -28.3 | 0.032 to 0.033 |
+| VRET settled, first supply alone (uA) | 27.8 to 28.3 | -0.000016 |
+| VDD, VDDL and VRET settled, RST_N low (uA) | 0.032, 0.13 to 0.14, 0.062 to 0.069 | the same |
+| Largest settled sink (uA) | 27.8 to 28.3 | 0.000016 |
+| HR well current, peak (nA) | 42.4 | 0 (reverse only) |
+| Charge returned into VRET (pC) | 0 | 0.051 to 0.052 |
+| VRET peak (mV) | 580.0 | 580.0 |
+| VDDA off VRET at 34 us (mV) | 1.2 to 1.3 | 1.2 to 1.3 |
+| Nodes out of the reset state | 0 | 0 |
+
+The VDDL peaks both ways come from the RST_N edge at 34 us and last a few hundred picoseconds. The
+VRET peak draw includes the 100 pF of on-chip decoupling charging on the ramp (11.6 uA at 0.58 V in
+5 us).
+
+With VRET first, VRET feeds about 28 uA into VDD while VDD is off, almost all through HR's channel
+(its body is forward-biased by 0.58 V) into VDDA and on through HA. HR's well junction itself carries
+only 42 nA. In a scratch run of the same deck without mismatch the back current stopped once VDD
+passed about 0.45 V. A VDD supply that can't sink this current would be lifted by VRET, with the
+controller on the same net, which is why the rule below puts VDD first.
+
+Power-down was not simulated.
+
+## Reset state and power-up order
+
+This is the text for the datasheet.
+
+**Reset state.** While RST_N is low the macro is in retention. HA and HP are off, HR connects the
+array to VRET, the periphery rail is discharged, every wordline is held at VSS, and Q[15:0] and READY
+are low. The macro stays in retention after RST_N rises until a rising CLK edge takes SLEEP=0, and the
+first read is taken at the second edge after that one. The array contents after power-up are
+undefined.
+
+**Power-up order.**
+
+1. Hold RST_N low.
+2. Ramp VDD and VDDL together. They are one supply in a chip and have separate pins only to measure
+   power.
+3. Apply VRET once VDD is within 1.08 to 1.32 V.
+4. Release RST_N. The clock may run, with SLEEP high to stay in retention.
+
+To power down, remove VRET before VDD falls. VRET present while VDD is below about 0.45 V drives up to
+28 uA (ff, 85 C) from VRET through the headers into VDD.
