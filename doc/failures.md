@@ -171,3 +171,26 @@ Fix: the same labels as above. The fault now gives a leakage error of 99.985 % a
 the model's 7.8 nA), which the model_leakage row catches.
 Run: `signoff sim signoff/bailrail.toml model --corner tt` on a patched copy of commit 9944e7d (dummy
 labels only) and of commit 15b5167 (every cell labelled).
+
+## Cells stuck balanced at power-up
+
+Symptom: the first power-up runs ended with VDDA 140 mV below VRET and 4.3 uA flowing from VRET,
+although the headers had reached the reset state (ff_hot, both supply orders).
+Cause: the 31 real cells power up from 0 V with identical devices and no noise, so each sits at its
+metastable point with both pull-ups and pull-downs conducting.
+Fix: the power-up rows draw the kit's mismatch (five fixed seeds), as every real cell has its own.
+VDDA then ends 1.2 to 1.3 mV from VRET and VRET carries 62 to 69 nA.
+Run: `signoff sim signoff/bailrail.toml power_up --corner ff_hot --at order=0,1` without mismatch on
+the draft of the deck, then the rows with their samples at commit 91e6b37.
+
+## Timestep too small with par() in the measures
+
+Symptom: the sae_split deck stopped with "Timestep too small ... trouble with node sup" at 26.2 ns at
+ss_cold, -20 C, while the access deck, with the same netlist and stimulus, ran through.
+Cause: `find par(...) when ...` makes ngspice add a helper source and node for each expression, and the
+two that took the bitline difference were the only change to the circuit. One run each way, so the
+cause is likely rather than shown.
+Fix: the deck measures BL15 and BLB15 on their own and takes the difference in a `param` measure.
+It then ran at ss_cold and ff_hot.
+Run: `signoff sim CONFIG sae_split --corner ss_cold,ff_hot` on the draft with par() and
+on the deck of commit c1fe765.
