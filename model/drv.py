@@ -84,6 +84,9 @@ def parse_cell(text, cell="bitcell"):
     devices = []
     for line in lines:
         words = line.split()
+        # An extracted cell brings its wiring capacitors, which a DC fit of the devices does not need.
+        if words[0].lower().startswith("c") and len(words) == 4:
+            continue
         if not words[0].lower().startswith("x") or len(words) < 6:
             raise FitError(f"{cell}: '{line}' is not a kit MOS instance")
         name, nodes, model = words[0], words[1:5], words[5]

@@ -265,6 +265,30 @@ def test_miswired_cells_fail(old, new, message):
         drv.parse_cell(BITCELL.replace(old, new))
 
 
+def test_extracted_cell_keeps_its_roles():
+    # as Magic writes the drawn cell: lower-case nodes, numbered devices, junction areas, wiring capacitors
+    text = """.subckt bitcell BL BLB WL VDDA VSS
+X0 qb q VSS VSS sg13_lv_nmos ad=0.17p pd=1.68u as=95f ps=0.88u w=0.5u l=0.18u pre_layout=0
+X1 BLB WL qb VSS sg13_lv_nmos ad=0.1054p pd=1.34u as=0.1054p ps=1.34u w=0.22u l=0.13u pre_layout=0
+X2 q WL BL VSS sg13_lv_nmos ad=0.1054p pd=1.34u as=0.1054p ps=1.34u w=0.22u l=0.13u pre_layout=0
+X3 VSS qb q VSS sg13_lv_nmos ad=95f pd=0.88u as=0.17p ps=1.68u w=0.5u l=0.18u pre_layout=0
+X4 VDDA qb q VDDA sg13_lv_pmos ad=63.2f pd=0.74u as=0.1082p ps=1.34u w=0.26u l=0.13u pre_layout=0
+X5 qb q VDDA VDDA sg13_lv_pmos ad=0.1082p pd=1.34u as=63.2f ps=0.74u w=0.26u l=0.13u pre_layout=0
+Cw0 BL BLB 1.297e-17
+Cw18 q qb 3.0056e-16
+.ends bitcell
+"""
+    roles = drv.parse_cell(text)
+    assert {role: roles[role]["name"] for role in drv.ROLES} == {
+        "pu_q": "X4", "pd_q": "X3", "pu_qb": "X5", "pd_qb": "X0", "pg_q": "X2", "pg_qb": "X1"}
+    assert roles["pu_q"]["w"] == pytest.approx(0.26e-6) and roles["pu_q"]["l"] == pytest.approx(0.13e-6)
+
+
+def test_stray_resistor_still_fails():
+    with pytest.raises(drv.FitError, match="is not a kit MOS instance"):
+        drv.parse_cell(BITCELL.replace(".ends bitcell", "R1 Q QB 1k\n.ends bitcell"))
+
+
 def test_missing_subcircuit_fails():
     with pytest.raises(drv.FitError, match="no subcircuit 'bitcell'"):
         drv.parse_cell(BITCELL.replace("bitcell", "other"))
