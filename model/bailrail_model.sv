@@ -10,8 +10,8 @@ module bailrail #(
   parameter real    TEMP        = 27.0,      // C
 
   // per-bit DRV, normal
-  parameter real    DRV_MEAN    = 0.10248,   // V
-  parameter real    DRV_SIGMA   = 0.01454,   // V
+  parameter real    DRV_MEAN    = 0.08960,   // V
+  parameter real    DRV_SIGMA   = 0.01236,   // V
   parameter integer SEED        = 1,
 
   // one cell's leakage from its rail, fitted at tt

@@ -77,7 +77,7 @@ an error if the cold points leave nothing for the tunnelling term.
 | `LEAK_IS`, `LEAK_LAMBDA`, `LEAK_VB` | A, 1, V | the bitcell fit at 27 and 85 C |
 | `LEAK_IG`, `LEAK_VG` | A, V | the bitcell fit at -20 C |
 | `TEMP` | C | the corner's temperature |
-| `DRV_MEAN`, `DRV_SIGMA` | V | `model/drv_mismatch.txt`, from the drv bench (run D1) |
+| `DRV_MEAN`, `DRV_SIGMA` | V | `model/drv_mismatch.txt`, from the drv bench (run D6) |
 | `SEED` | | the testbench |
 | `T_CLK_Q` | ns | 6.99 ns by default, the worst read access of run S1 (ss_cold, 1.08 V, 85 C, schematic) |
 
@@ -149,28 +149,38 @@ double far out in the tail. The expected number of failing bits per million inst
 10^6 x 32768 x p.
 
 The DRV mean and sigma come from the drv bench's own fixed-seed mismatch run, not from simulations the
-model bench makes. Run D1 is `signoff sim signoff/bailrail.toml drv --corner CORNER --samples 40` at
-commit f6a285c, once for each corner. The drv row holds that bench at 85 C, so every corner's DRV is
-taken hot, where it is highest. The table must be run again whenever the bitcell changes.
+model bench makes. `model/drv_table.tcl` runs `signoff sim signoff/bailrail.toml drv --corner CORNER -j 2`
+at each corner and types the 40 samples' mean, sigma (n - 1) and worst into `model/drv_mismatch.txt`
+(run D6, commit 726c079, extracted bitcell with the 0.26/0.13 um pull-up). The drv row holds that bench
+at 85 C, so every corner's DRV is taken hot, where it is highest. The table must be made again whenever
+the bitcell or its layout changes.
+
+Run M2 is `signoff sim signoff/bailrail.toml model` at commit de6608c, at tt with `-j 1` and at the
+other four corners with `-j 2`, on the statistics of D6.
 
 | Corner | DRV mean (mV) | DRV sigma (mV) | Margin | Margin, sigma at its 95 % bound | Yield | Failing bits per million instances |
 |---|---|---|---|---|---|---|
-| tt | 102.5 | 14.54 | 29.4 sigma | 23.9 sigma | 100 % | 8e-180 |
-| ss_cold | 112.9 | 15.36 | 27.2 sigma | 22.0 sigma | 100 % | 4e-152 |
-| ff_hot | 89.5 | 13.80 | 31.9 sigma | 25.9 sigma | 100 % | 2e-213 |
-| sf_cold | 87.3 | 12.43 | 35.6 sigma | 28.9 sigma | 100 % | 1e-267 |
-| fs_hot | 175.1 | 15.91 | 22.3 sigma | 18.1 sigma | 100 % | 5e-100 |
+| tt | 89.6 | 12.36 | 35.6 sigma | 29.0 sigma | 100 % | 8e-268 |
+| ss_cold | 91.8 | 13.42 | 32.7 sigma | 26.5 sigma | 100 % | 1e-223 |
+| ff_hot | 86.6 | 12.03 | 36.9 sigma | 30.0 sigma | 100 % | 3e-287 |
+| sf_cold | 96.5 | 10.88 | 39.8 sigma | 32.4 sigma | 100 % | 5e-337 |
+| fs_hot | 148.1 | 15.28 | 25.0 sigma | 20.3 sigma | 100 % | 1e-127 |
 
-The DRV statistics are tagged schematic (run D1). The margins, yields and failing bits are tagged model
-(run M1). The bound column takes sigma at the upper end of its 95 % confidence interval from 40 samples,
-1.23 times the sample sigma. The worst case is fs_hot, where the rail sits 22 sigma above the mean DRV
-and 355 mV above it. At the low end of the retention pin's range, 0.52 V less the same ripple, the margin
-there is still 20 sigma.
+The DRV statistics are tagged extracted (run D6). The margins, yields and failing bits are tagged model
+(run M2). The sf_cold figure of failing bits underflows a double and is printed as 0, so it is given
+here from `fail_bits_per_million_log10`. The bound column takes sigma at the upper end of its 95 %
+confidence interval from 40 samples, 1.23 times the sample sigma. The worst case is fs_hot, where the
+rail sits 25 sigma above the mean DRV and 382 mV above it. At the low end of the retention pin's range,
+0.52 V less the same ripple, the margin there is still 23 sigma.
 
 The yield reads 100 % because the tail is taken from a normal fitted to 40 samples, 20 and more sigma
-beyond the last of them. No sampled bit came within 320 mV of the rail, so the margin in sigma and in
+beyond the last of them. No sampled bit came within 350 mV of the rail, so the margin in sigma and in
 millivolts says more than the yield does. The projection leaves out what the drv bench does not
-simulate: noise on the rail faster than the hold, layout parasitics and a DRV tail heavier than normal.
+simulate: noise on the rail faster than the hold and a DRV tail heavier than normal. The datasheet
+carries the DRV error budget from these statistics to the rail.
+
+Before the resize (run D1, `drv --samples 40` at commit f6a285c, schematic, pull-up 0.18/0.13 um) the
+fs_hot mean was 175.1 mV with a sigma of 15.91 mV, and run M1 put its margin at 22.3 sigma.
 
 ## Running it
 
