@@ -25,12 +25,6 @@ XDUT CLK RST_N CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12
 .param hold_to={t_stop-20n}
 .param decade_from={t_sleep+(t_stop-t_sleep)*0.1}
 
-* Time points through the idle window. The clock is stopped there, so the solver would otherwise
-* step across the whole window.
-VIDLEMARK idle_mark 0 PWL(0 0 {idle_from} 0 {idle_from+20n} 0 {idle_from+40n} 0 {idle_from+60n} 0
-+ {idle_from+80n} 0 {idle_from+100n} 0 {idle_from+120n} 0 {idle_from+140n} 0 {idle_from+160n} 0 {idle_to} 0)
-RIDLEMARK idle_mark 0 1k
-
 * idle power at 1.2 V, controller included
 * Power is the source voltage times the average pin current. The 2 ohm drop is left out (well under
 * 0.1 %), because a product of node voltage and current can overflow during the operating point's

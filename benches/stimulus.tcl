@@ -271,6 +271,17 @@ proc write_program {name} {
             lappend lines ".ic v(xdut.xarr.x${dummy}_q)=0 v(xdut.xarr.x${dummy}_qb)={vret}"
         }
     }
+    # The retention run allows 200 us steps for its hold, and steps that long out of the reset once
+    # stalled the first wake (sf_cold, 27 C), so time points every 5 ns hold the step down until
+    # 50 ns after the sleep edge.
+    if {$name eq "retention"} {
+        set points {}
+        for {set time 0} {$time <= [dict get $marks sleep] + 50} {incr time 5} {
+            lappend points "${time}n 0"
+        }
+        lappend lines "" "* time points through the active part"
+        lappend lines "VSTEPMARK step_mark 0 PWL([join $points { }])" "RSTEPMARK step_mark 0 1k"
+    }
     lappend lines "" "* time marks, s"
     lappend lines ".param t_stop=[format %.10gn $stop]"
     foreach {mark time} $marks {
