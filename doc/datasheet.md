@@ -204,7 +204,9 @@ carries the budget. Its k is 2/(3 + 1.515) = 0.443.
 | 3 sigma of mismatch, 27 C | +63.2 | 182.0 | 182.8 | 149.7 | 163.0 |
 | 27 to 85 C | +12.0 | 194.0 | 194.0 | 144.4 | 157.7 |
 | 20 mV of ripple | +20.0 | 214.0 | 214.0 | 135.5 | 148.8 |
-| margin of the rail over the last line | | 306.0 at 0.52 V | 336.0 at 0.55 V | | |
+
+After the last step the rail still sits 306.0 mV above the fitted DRV at 0.52 V and 336.0 mV above
+it at 0.55 V.
 
 The same chain at tt, with k = 2/(3 + 1.563) = 0.438:
 
@@ -214,7 +216,8 @@ The same chain at tt, with k = 2/(3 + 1.563) = 0.438:
 | 3 sigma of mismatch, 27 C | +56.9 | 108.5 | 112.3 | 180.4 | 193.5 |
 | 27 to 85 C | +14.8 | 123.3 | 126.7 | 173.9 | 187.0 |
 | 20 mV of ripple | +20.0 | 143.3 | 146.7 | 165.1 | 178.3 |
-| margin of the rail over the last line | | 376.8 at 0.52 V | 406.8 at 0.55 V | | |
+
+Here the rail sits 376.8 mV above the last line at 0.52 V and 406.8 mV at 0.55 V.
 
 The step column and the fit column are tagged model, the bench column extracted, and the SNM columns
 model (the linear law applied to the fit's DRV). The bench's DRV row at 85 C gives the same margins to
