@@ -129,11 +129,23 @@ well and could feed VDD from VRET. The macro must therefore be powered up in thi
 3. Apply VRET once VDD is within its operating range.
 4. Release RST_N. The clock may run, with SLEEP high to stay in retention.
 
-At power-down VRET is removed before VDD. The power-up bench, which is being built, simulates both
-supply orders at ff_hot on the critical netlist. It checks that the macro lands in the reset state
-above, and it measures the charge pushed into VRET and the current each pin sinks on the way. Its
-results are not in this datasheet yet, and until then the order above is a design rule, not a
-simulated result.
+At power-down VRET is removed before VDD.
+
+The power-up bench (`benches/power_up.sp`, rows power_up_state, power_up_vret_charge, power_up_well
+and power_up_sink) simulates both supply orders at ff_hot on the critical netlist, with five mismatch
+samples each, and RST_N released at 34 us with the clock stopped. Run P1 (schematic periphery,
+extracted cells) gives:
+
+| Figure | VRET first | VDD first (the order above) |
+|---|---|---|
+| Nodes out of the reset state | 0 | 0 |
+| Charge returned into VRET | 0 | 0.032 pC |
+| Peak forward current into HR's well | 42.4 nA | 0 |
+| Largest settled current sunk by a pin | about 28 uA (VDD, fed from VRET) | 16 pA |
+
+With VRET first, about 28 uA flows from VRET through HR and HA into the unpowered VDD until VDD
+passes about 0.45 V (power-up notes, doc/power_up.md). That is why the order above puts VDD first.
+Power-down was not simulated, and the rule for it follows from the same path.
 
 ## Retention rail
 
@@ -154,10 +166,10 @@ at 0.55 V (extracted). Currents are signed into the pin.
 | Current into VRET while awake (the pin sinks) | -0.54 nA | ff_hot, 85 C |
 | Current into VRET in retention | 0.53 nA to 764 nA | ss_cold, 27 C to ff_hot, 85 C |
 
-The retention run at sf_cold, 27 C stopped with "Timestep too small" on the supply node 24 ns into the
-run, during the first wake after reset and before the entry, so that point gave no figure. The entry
-charge is more than twice the 1.12 pC of run R1 (schematic). VDDA has since gained 2 pF of decoupling,
-and 2 pF over the 0.65 V drop is 1.3 pC, which accounts for most of the difference.
+The entry charge is more than twice the 1.12 pC of run R1 (schematic). VDDA has since gained 2 pF of
+decoupling, and 2 pF over the 0.65 V drop is 1.3 pC, which accounts for most of the difference. The
+sf_cold, 27 C point of run R2 stopped on the first wake after reset and gave no figure; the bench has
+since been mended (see doc/failures.md), and that point's figures are in the README's run.
 
 The benches feed VRET from its setting behind 50 ohm with 100 pF on chip, and that source sinks freely,
 so VRET rose by only 3.4 mV on entry. A supply that can only source leaves the returned charge on the
@@ -273,6 +285,7 @@ strikes needs more margin or error correction.
 | R1 | `signoff sim signoff/bailrail.toml retention` | 9b0652e | entry charge before the VDDA decoupling, schematic |
 | L1 | scratch ngspice deck: the gated controller of `make ctrl` at ss, -20 C, on an ideal 1.08 V rail, with A0 falling at 26 delays after CLK | de6608c | input latch closing, schematic, not kept |
 | S1 | `signoff run signoff/bailrail.toml` | 3e108f1 | Q after a sleep edge, Q before the first read, schematic |
+| P1 | `signoff sim signoff/bailrail.toml power_up -j 3` | a5561e4 | power-up in both orders, schematic periphery and extracted cells |
 | B1 | `signoff sim signoff/bailrail.toml ctrl_bench --corner tt -j 1` and the same for `ctrl_reset` | 3613cae | reset state, logic |
 | F1 | `signoff sim signoff/bailrail.toml ctrl_flow --corner tt -j 1` | 3613cae | input timing of the controller, logic |
 

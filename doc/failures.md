@@ -73,10 +73,11 @@ Symptom: an amplifier sized for 50 mV at 6 sigma (input pair 12/0.15 um) drew 10
 read, about 1.8 pC for 17 amplifiers, and VDDP sagged to 0.54 V under a read burst.
 Cause: the 50 mV target was far below the split the array gives, since the wordline is open for the
 whole high phase and the bitline falls by hundreds of mV before SAE.
-Fix: the amplifier is sized for 6 sigma under about 100 mV (input pair 3/0.4 um), and the access bench
-reads the real split at column 15 before closing the budget.
+Fix: the amplifier is sized for 6 sigma under about 100 mV (input pair 3/0.4 um). The split at SAE
+was measured later by benches/sae_split.sp on column 15 (1113 to 1131 mV at ff_hot and ss_cold),
+against a 3-sigma offset of 41 to 49 mV (doc/sense_margin.md).
 Run: tests/cases/blocks/senseamp_tb.sp at tt, and 40-sample offset runs of the amplifier at four
-corners (scratch).
+corners (scratch); then `make sense-margin` at commit 2a754f8.
 
 ## Stale Q after a wake
 
