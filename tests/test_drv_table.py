@@ -1,10 +1,9 @@
 """The DRV statistics typed from the drv bench into model/drv_mismatch.txt."""
 
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from scripts import tcl_sourced
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "model" / "drv_table.tcl"
@@ -12,13 +11,7 @@ HEADER = "row,where,value,unit,netlist"
 
 
 def tcl(script):
-    """Runs Tcl with the script sourced and returns what it printed. A Tcl error comes back as 'ERROR: ...'."""
-    if shutil.which("tclsh") is None:
-        pytest.fail("tclsh not found on PATH")
-    program = f"source {{{SCRIPT}}}\nif {{[catch {{\n{script}\n}} message]}} {{ puts \"ERROR: $message\" }}\n"
-    done = subprocess.run(["tclsh"], input=program, capture_output=True, text=True, cwd=ROOT)
-    assert done.returncode == 0, done.stderr
-    return done.stdout.strip()
+    return tcl_sourced(SCRIPT, script)
 
 
 def table(path, values, corner="tt", header=HEADER, extra=()):

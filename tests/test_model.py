@@ -8,6 +8,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from scripts import tcl_sourced
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "model"
@@ -36,13 +37,7 @@ def grid(params, rails=(0.45, 0.55, 0.65), temperatures=(-20, 27, 85), scale=1.0
 
 
 def tcl(script):
-    """Runs Tcl with the fit sourced and returns what it printed. A Tcl error comes back as 'ERROR: ...'."""
-    if shutil.which("tclsh") is None:
-        pytest.fail("tclsh not found on PATH")
-    program = f"source {{{FIT}}}\nif {{[catch {{\n{script}\n}} message]}} {{ puts \"ERROR: $message\" }}\n"
-    done = subprocess.run(["tclsh"], input=program, capture_output=True, text=True, cwd=ROOT)
-    assert done.returncode == 0, done.stderr
-    return done.stdout.strip()
+    return tcl_sourced(FIT, script)
 
 
 def tcl_points(points):
