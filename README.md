@@ -2,100 +2,122 @@
 
 bailrail is a 16-word by 16-bit 6T SRAM hard macro on IHP SG13G2, built from sg13_lv transistors at
 1.2 V. Between bursts the array drops onto a 0.55 V retention pin (VRET) through PMOS headers and the
-periphery is gated off, so the memory keeps its data at a fraction of its idle leakage. It serves the
-register and scratch memories of a low-power accelerator. Every block is hand-written SPICE, the
-controller is SystemVerilog synthesised onto the kit's standard cells, and every bench simulates the
-whole circuit at transistor level in ngspice.
+periphery and most of the controller are switched off, so the memory keeps its data at about a fifth
+of its idle power. It serves the register and scratch memories of a low-power accelerator. Every
+block is hand-written SPICE, the bitcell array is drawn in Magic and simulated from its extraction,
+the controller is SystemVerilog synthesised onto the kit's standard cells, and every macro bench
+simulates the whole circuit at transistor level in ngspice.
 
 ```
-  CLK RST_N CE WE A[3:0] D[15:0] SLEEP                 VDD             VRET
-   |    |    |  |    |      |      |                     |                |
- +-v----v----v--v----v------v------v------+     +--------v----------------v----+
- | bailrail_ctrl (sg13g2_stdcell, VDDL)   | RET | headers   HA: VDD  -> VDDA   |
- | input latches, WLEN WDEN SAE SAER,     |---->| break-    HR: VRET -> VDDA   |
- | PRE_N from DONE, sleep and wake, READY | PON | before-   HP: VDD  -> VDDP   |
- +--+-----------+-----------+-------------+---->| make      VDDP on MIM decap  |
-    | AL WLEN   | DL DLN    | PRE_N SAE ISO     +----------+----------+--------+
-    | CLAMP     | WDEN      | SAER RTOG               VDDA |     VDDP |
- +--v---------+ |    +------v--------------+               |          |
- | rowdec     | |    | precharge x16       |<--------------+          |
- | + clamps   | |    +---------+-----------+                          |
- | + replica  | |        BL BLB|                                      |
- +--+----+----+ |    +---------v-----------+                          |
-    WL   WLR    +--->| array 16x16 in a    |                          |
-    +--------------->| dummy ring (VDDA)   |                          |
-                     +---------+-----------+                          |
-                     | writedrv x16        |                          |
-                     +---------+-----------+                          |
-                     | senseamp x16 and a  |<-------------------------+
-                     | replica (DONE)      |---> Q[15:0]
-                     +---------------------+
+  CLK RST_N SLEEP             CE WE A[3:0] D[15:0]           VDD  VDDL         VRET
+   |    |    |                  |   |   |      |               |    |             |
+ +-v----v----v-----------+   +--v---v---v------v----------+  +-v----v-------------v-----+
+ | bailrail_wake (VDDL)  |   | bailrail_ctrl (VDDC)       |  | headers                  |
+ | sleep latch, AWAKE,   |<->| input latches, clock gates |  | HA: VDD  -> VDDA         |
+ | PRIME, RET PON CLAMP  |   | SAE SAER, PRE_N from DONE  |  | HR: VRET -> VDDA         |
+ | ISO, isolation gates  |   +--+---------+---------+-----+  | HP: VDD  -> VDDP         |
+ +--+----+---------------+      | AL      | DL DLN  | SAE   |  | HC: VDDL -> VDDC         |
+    |    | WLEN WDEN PRE_N      |         |         | SAER  |  | break-before-make, MIM   |
+    |    +--------------+       |         |         |       |  +---+-------+--------+----+
+    | RET PON CLAMP ISO |       |         |         |       |   VDDA    VDDP     VDDC
+ +--v-----------+  +----v-------v--+  +---v---------v----+  |
+ | to headers,  |  | rowdec, WLEN  |  | line drivers:    |  |
+ | rowdec, Q    |  | buffer, clamps|  | PRE_N, WDEN on   |  |
+ +--------------+  | replica row   |  | VDDA; SAE, SAER  |  |
+                   +----+-----+----+  | on VDDP          |  |
+                     WL |     | WLR   +--+-----+---------+  |
+                   +----v-----v----------v-----v---------+  |
+                   | precharge x16, array 16x16 in a     |  |
+                   | dummy ring (VDDA), writedrv x16,    |  |
+                   | senseamp x16 and a replica (DONE)   |--+--> Q[15:0]
+                   +-------------------------------------+
 ```
 
 ## Results
 
-Each figure is the worst over the corners and conditions of its row. All are tagged
-**schematic**: the cells are simulated from their SPICE with the kit's junction areas and estimated wire
-loads (no layout exists yet). Every figure comes from the run named in the last column.
+Each figure is the worst over the corners and conditions of its row, from run **C2**, `.ci/run` of
+commit 61ac319 in a fresh clone with an empty HOME. The bitcell and the array are simulated from their
+extracted layout, and the periphery and controller from their SPICE and synthesised netlists. Tags:
+**extracted** is a bench on the extracted cell alone, **schematic** a macro bench (extracted array
+and cells, schematic periphery, which signoff calls schematic), **model** the real-number model, and
+**logic** the controller's RTL and flow.
 
-Runs: **S1** is the whole `signoff run signoff/bailrail.toml` of commit 3e108f1, **R1** is
-`signoff sim signoff/bailrail.toml retention` of commit 9b0652e (the retention bench ends inside its
-hold from that commit on), and **C1** is `.ci/run` of commit 2d1e56b in a fresh clone. The circuit is
-the same in all three, and the retention figures of C1 equal those of R1.
+| Row | Limit | Worst figure | Where | Tag | Status |
+|---|---|---|---|---|---|
+| Read access, clock to last Q bit | at most 8 ns | 6.86 ns | ss_cold, 1.08 V, 85 C | schematic | met |
+| Hold SNM at 0.52 V, mean - 3 sigma of 40 | at least 50 mV | 142.6 mV | fs_hot | extracted | met |
+| Read SNM at 1.08 V, mean - 3 sigma of 40 | at least 60 mV | 152.6 mV | fs_hot | extracted | met |
+| Write margin at 1.08 V, mean - 3 sigma of 40 | at least 100 mV | 124.2 mV | sf_cold | extracted | met |
+| Retention over idle power, 0.55 V, 27 and 85 C | at most 35 % | 20.7 % | fs_hot, 85 C | schematic | met |
+| Wake to first correct read | at most 50 ns | 35.57 ns | ss_cold, -20 C | schematic | met |
+| Bits wrong after the wake | 0 | 0 of 31 | ss_cold, -20 and 85 C | schematic | met |
+| Active power, checkerboard write and read | at most 200 uW | 191.3 uW | tt, 1.2 V, 27 C | schematic | met |
+| Model leakage against the transistors | within 25 % | 1.85 % | ss_cold | model | met |
+| Full array, bits wrong (256 checked) | 0 | 0 of 256 in each pattern | tt, both patterns | schematic | met |
+| Critical row and column, bits wrong (31 checked) | 0 | 0 | all five corners, both patterns | schematic | met |
+| Controller bench, failed checks | 0 | 0 | | logic | met |
+| Controller reset test, unknown outputs | 0 | 0 | | logic | met |
+| Controller flow, routing violations | 0 | 0 | | logic | met |
+| Controller setup and hold slack, 5 % derate | at least 0 ns | 0.846 and 0.396 ns slow, 1.520 and 0.194 ns fast | | logic | met |
+| Worst DRV of 40 at 85 C (stretch) | at most 300 mV | 116.3 mV | tt, 85 C | extracted | met |
+| Hold SNM at 0.45 V (stretch) | at least 30 mV | 111.6 mV | fs_hot | extracted | met |
 
-| Row | Limit | Worst figure | Where | Tag | Run | Status |
-|---|---|---|---|---|---|---|
-| Read access, clock to last Q bit | at most 8 ns | 6.99 ns | ss_cold, 1.08 V, 85 C | schematic | S1 | met |
-| Hold SNM at 0.52 V, mean - 3 sigma of 40 | at least 50 mV | 132.0 mV | fs_hot | schematic | S1 | met |
-| Read SNM at 1.08 V, mean - 3 sigma of 40 | at least 60 mV | 146.0 mV | fs_hot | schematic | S1 | met |
-| Write margin at 1.08 V, mean - 3 sigma of 40 | at least 100 mV | 149.2 mV | sf_cold | schematic | S1 | met |
-| Retention over idle power, 0.55 V, 27 and 85 C | at most 35 % | 47.6 % | sf_cold, 85 C | schematic | R1 | missed, pending |
-| Wake to first correct read | at most 50 ns | 35.6 ns | ss_cold, -20 C | schematic | S1 | met |
-| Bits wrong after the wake | 0 | 0 of 31 | ss_cold, -20 and 85 C | schematic | S1 | met |
-| Active power, checkerboard write and read | at most 200 uW | 145.8 uW | tt, 1.2 V, 27 C | schematic | S1 | met |
-| Model leakage against the transistors | within 25 % | not built | | model | | pending |
-| Full array, bits wrong (256 checked) | 0 | 0 of 256 in each pattern | tt, both patterns | schematic | C1 | met |
-| Critical row and column, bits wrong (31 checked) | 0 | 0 | all five corners, both patterns | schematic | S1 | met |
-| Controller bench, reset test, flow and slacks | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not built | | | | pending |
-| Worst DRV of 40 at 85 C (stretch) | at most 300 mV | 131.5 mV | tt, 85 C | schematic | S1 | met |
-| Hold SNM at 0.45 V (stretch) | at least 30 mV | not run | | | | listed in `signoff/pending` |
+Rows of our own, run with the specification's in the same sign-off:
+
+| Row | Limit | Worst figure | Where | Tag |
+|---|---|---|---|---|
+| Row 15 written after a read, both ways, 5 mismatch samples: bits wrong | 0 | 0 | sf_cold | schematic |
+| Power-up: nodes out of the reset state, both supply orders, 5 samples | 0 | 0 | ff_hot | schematic |
+| Power-up: charge returned into VRET | at most 2 pC | 0.032 pC | ff_hot, VDD first | schematic |
+| Power-up: forward current into HR's well | at most 1 uA | 42.4 nA | ff_hot, VRET first | schematic |
+| Power-up: settled current sunk by a pin, VDD first | at most 1 uA | 16 pA | ff_hot | schematic |
+| Bitline capacitance of the extracted array (signoff/array.toml) | at most 20 fF | 18.47 fF | ss_cold | extracted |
+
+The three planted faults of `signoff/bailrail.toml` (write data swapped in the write driver, caught
+by read access; the dummy rows' wordlines drawn to VDDA, caught by the model's leakage row; the input
+latches opening under an open row, caught by the controller bench) and the drawn one of
+`signoff/array.toml` (a wordline drawn into the dummy column, caught by LVS) are each caught in C2.
+Both configurations end in SIGNOFF PASS in C2. `signoff/pending` still lists what lies outside
+signoff's checks and is open: the misses that `make crossings` found outside CI (doc/crossings.md)
+and the CI time budget (below).
 
 ![Full array at tt: writes, interleaved reads and writes, the sleep edge with VDDA falling to VRET, and the wake with every row read back](doc/plots/pattern_full.png)
 
-The plot is the full array at tt with the checkerboard (run S1, pattern_full, pat = 0), drawn by
-`benches/plot_waves.py`. Q0 to Q3 are offset by 1.4 V each.
+The plot is the full array at tt with the checkerboard (run C2, pattern_full, pat = 0), drawn by
+`benches/plot_waves.py`. Q0 to Q3 are offset by 1.4 V each. The drawn array is below, at the corner
+of the dummy ring (doc/array_layout.md).
 
-Other figures of the same runs, at their worst corner:
+![Corner of the drawn array: dummy ring, memory cells, wordlines on Metal3 and bitlines on Metal2](doc/plots/array_layout.png)
 
-| Figure | Value | Where | Run |
-|---|---|---|---|
-| Retention over idle power without VDDL | 22.9 % | fs_hot, 85 C | R1 |
-| HA, HP and Q-stage current from VDD in retention | 5.0, 2.1 and 4.4 nA | sf_cold, 85 C | R1 |
-| Current into VRET in retention (signed) | +222 nA | fs_hot, 85 C | R1 |
-| Current into VRET while awake (signed, the pin sinks) | -0.29 nA | sf_cold, 85 C | R1 |
-| Charge returned into VRET on entry | 1.12 pC | ss_cold | R1 |
-| VRET peak on entry | 552.6 mV | ff_hot, 27 C | R1 |
-| VDDP drift over the last decade of the 20 ms hold | 627 mV | ss_cold, 27 C (not settled) | R1 |
-| Precharge margin, column 15 resolved to PRE_N falling | 0.24 ns | ss_cold, -20 C | S1 |
-| Controller power in the active bench (left out of active power) | 141.1 uW | tt, 1.2 V, 27 C | S1 |
-| VDDA at the edge after the wake request | 99.99 % of VDD | ss_cold, -20 C | S1 |
-| VDDA against VRET at the end of the pattern hold | within 2 mV | every corner | S1 |
+Other figures of run C2, at their worst corner:
 
-The retention bench at ff_hot, 85 C stops with "Timestep too small" and gives no figure, and VDDP
-is still falling at the end of the hold at ss_cold, 27 C. Both are written in `doc/failures.md`.
-
-Rows that are not met, or not built yet, stand in `signoff/pending` with their reasons. CI prints that
-list.
+| Figure | Value | Where |
+|---|---|---|
+| Retention over idle power, lowest | 2.5 % | ss_cold, 27 C |
+| VDDL current in retention (always-on controller and HC) | 112 nA | ff_hot, 85 C |
+| HA, HP, HC and Q-stage current from VDD and VDDL in retention | 9.6, 4.0, 4.0 and 10.1 nA | ff_hot, 85 C |
+| Current into VRET in retention (signed) | +764 nA | ff_hot, 85 C |
+| Current into VRET while awake (signed, the pin sinks) | -0.54 nA | ff_hot, 85 C |
+| Charge returned into VRET on entry | 2.49 pC | ss_cold, 27 C |
+| VRET peak on entry | 553.3 mV | ff_hot, 27 C |
+| VDDP and VDDC drift over the last decade of the 20 ms hold | under 0.004 uV | every corner |
+| VDDA above VDD, peak over the whole run | 35.2 mV (critical netlist), 22.9 mV (full array), 26.2 mV (retention) | ff_hot; tt; ff_hot, 85 C |
+| Precharge margin, column 15 resolved to PRE_N falling | 1.22 ns (access), 0.52 ns (pattern_crit) | ss_cold; ff_hot |
+| Controller power in the active bench (left out of active power) | 107.3 uW | tt, 1.2 V, 27 C |
+| VDDA at the edge after the wake request | 100.0 % of VDD | ss_cold, -20 C |
+| Retention yield of a 4 kB instance at 0.53 V (model) | 100 %, DRV margin 25.0 sigma | fs_hot |
 
 ## Using it
 
 The project needs these tools on PATH: `signoff` (the project's sign-off; only a run that ends in
-SIGNOFF PASS is signed off), ngspice 45, Yosys with read_slang, tclsh with tcllib, GNU make, and
-python3 with pytest and matplotlib. The IHP SG13G2 kit must be under `$PDK_ROOT/ihp-sg13g2`.
+SIGNOFF PASS is signed off), ngspice 45, Magic, KLayout with its Python module (`$PYTHON_EXE`), Yosys
+with read_slang, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, tclsh with
+tcllib, GNU make and python3. The IHP SG13G2 kit must be under `$PDK_ROOT/ihp-sg13g2`. The two make
+targets below set up their own Python venv with pytest and matplotlib.
 
 The main job writes a checkerboard into the full array at typical, reads it back interleaved with
 writes, sends the macro into retention with the clock stopped, wakes it and reads every bit. It prints
-the bit errors and writes `build/main/pattern_full.png`:
+the bit errors and writes `build/main/pattern_full.png`. It takes about 25 minutes on one core:
 
     make main
 
@@ -103,8 +125,18 @@ The tests:
 
     make test
 
-`.ci/run` installs what it needs, builds everything, runs the tests and then `signoff run` on each
-configuration in `signoff/`.
+`.ci/run` installs what it needs, builds everything, runs the tests and our own layout rule check
+(`make rules`), and then `signoff run` on each configuration in `signoff/`. While designing, `signoff
+sim signoff/bailrail.toml BENCH --corner CORNER` runs one bench. Note that it applies the row's own
+conditions at that corner: `access --corner tt` runs the typical transistors at 1.08 V and at -20 and
+85 C, since the read-access row holds those. Longer records are make targets: `make crossings` (block
+benches and access at the corner crossings), `make sense-margin` (amplifier offset against the
+bitline split), `make drv-fit` and `make drv-sizing` (the DRV fit), `make wire-loads` (extracted wire
+capacitance) and `make layout-plot`.
+
+The datasheet for placing the macro is `doc/datasheet.md`: operating conditions, pins, the cycle and
+its input timing, sleep and wake, the reset state and power-up order, what the retention rail must
+sink, and the DRV error budget.
 
 ## Pins
 
@@ -124,44 +156,55 @@ configuration in `signoff/`.
 
 ## Operation
 
-All inputs go through latches that are open while CLK is low, so they are set up before the rising
-edge and may change right after it. A cycle is taken at a rising edge where CE and READY are both high.
-At that edge precharge stops and the addressed wordline opens for the high phase. On a write, WDEN pulls
-one bitline of each column low at the same time. At the falling edge the wordline closes, and on a read
-the 16 StrongARM amplifiers fire (SAE). A replica amplifier with a full input split fires on every taken
-cycle (SAER), and precharge restarts once its output (DONE) has turned and the replica wordline has
-fallen, so the precharge margin tracks the corner. The input latches reopen only once WDEN and the
-replica wordline are down. Q holds its value until the next read, so a write leaves it alone.
+All inputs go through latches that are open while CLK is low. Every bench changes its inputs 0.3 ns
+after a rising edge, which is the hold time we give (the latches close about 0.23 ns after the edge at
+ss_cold), and presents them 9.7 ns before the next one. A cycle is taken at a rising edge where CE
+and READY are both high. At that edge precharge stops and the addressed wordline opens for the high
+phase. On a write, WDEN pulls one bitline of each column low at the same time. At the falling edge the
+wordline closes, and on a read the 16 StrongARM amplifiers fire (SAE) together with a replica
+amplifier (SAER), whose strobe carries the same load. Once the replica's output (DONE) has turned and
+the replica wordline has fallen, both strobes end and precharge restarts. The input latches reopen
+only once WDEN and the replica wordline are down. Q holds its value until the next read, so a write
+leaves it alone. Each Q drives 10 fF in the benches.
 
 An edge that takes SLEEP high enters retention at once: READY falls, CLAMP holds every wordline low,
-ISO drives Q low, PON turns HP off and RET starts the handover from HA to HR. The header drivers make
-that handover a self-timed break-before-make from the single level RET, so the clock may stop right
-after the sleep edge. An edge that takes SLEEP low turns HR off and HA and HP on. The next edge releases
-CLAMP and ISO and raises READY, and the edge after that takes the first cycle. Q is not defined between
-the release and the first read (the amplifiers' latches are skewed, and in run S1 at tt every bit read 1
-there). Reset leaves the macro in retention, and it wakes through the same two edges.
+ISO drives Q low, PON turns HP and HC off and RET starts the handover from HA to HR. The controller's
+gated part (bailrail_ctrl, on VDDC) then loses its rail, and the always-on part (bailrail_wake, on
+VDDL) holds WLEN, WDEN and PRE_N at 0. VDDP and VDDC are pulled to VSS. The header drivers make the
+handover a self-timed break-before-make from the single level RET, so the clock may stop right after
+the sleep edge. Q starts to fall 0.33 to 0.75 ns after a sleep or reset edge (pattern runs of the
+first cut, schematic), which is its hold time there. An edge that takes SLEEP low turns HR off and HA,
+HP and HC on. The next edge releases CLAMP and ISO and raises READY, and the edge after that takes
+the first cycle. Q must be treated as undefined between the release and the first read (the
+amplifiers' latches are skewed so that they power up the same way, and in the first cut's full
+pattern run every bit read 1 there). Reset leaves the macro in retention, and it wakes through the
+same two edges.
 
-Power is taken from a settled transient as V times I at each of VDD, VDDL and VRET. A pin that sinks
-current counts as zero. The controller (VDDL) counts in idle and retention power and is left out of
-active power.
+Power is taken from a settled transient as the source voltage times the average current at each of
+VDD, VDDL and VRET. A pin that sinks current counts as zero. The controller (VDDL) counts in idle and
+retention power and is left out of active power. The line drivers of WLEN, PRE_N, WDEN, SAE and SAER
+sit on VDDP and VDDA, so active power counts their drive. AL, DL, DLN, RTOG and RTOGN (one or two
+gates each) are still driven from the controller.
 
 ## Tree
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one block a file; `array.spice` is written by `array.tcl`, the wire-load estimates are in `loads.tcl` |
+| `cells/` | one block a file; `array.spice` is written by `array.tcl`, the loads of the critical netlist are in `loads.tcl` |
+| `layout/` | the Magic scripts of the bitcell and the array, our own rule check, the wire-load reader and the layout plot |
 | `macro/` | the two tops, written by `tops.tcl` |
-| `rtl/`, `flow/` | the controller and its synthesis and SPICE writer (`make ctrl`) |
-| `benches/` | the ngspice decks, their measurement scripts, and `stimulus.tcl` with the inputs it writes to `stim/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` |
-| `doc/` | design review, design failures, wall time and plots |
+| `rtl/`, `flow/` | the controller (gated and always-on parts, and a wrapper for the flow), its synthesis, SPICE writer and OpenROAD flow |
+| `model/` | the real-number model, its leakage fit, the DRV fit and the DRV statistics it reads |
+| `benches/` | the ngspice decks, the logic benches, their measurement scripts, and `stimulus.tcl` with the inputs it writes to `stim/` |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review, design failures, notes on the model, DRV fit, layout, controller, power-up, sense margin and crossings, wall time and plots |
 
 ## Wall time
 
-`doc/walltime.md` tabulates the wall time of every bench and corner of run C1, written by
-`doc/walltime.tcl`. The whole CI run took 98 minutes on 8 cores (signoff alone 97 minutes), well over the 30-minute aim. The
-full-array benches dominate: pattern_full took 55 and 89 minutes for its two patterns and active 40
-minutes, since each step solves about 3,500 PSP transistors (an estimate from the netlists) at reltol 1e-4. The ten critical pattern runs
-come next at 15 to 20 minutes each. A shorter pattern program, the full array only for the
-checkerboard's retention and read-back, and a leaner controller netlist would cut it most.
+`doc/walltime.md` tabulates the wall time of every bench and corner of run C2, written by
+`doc/walltime.tcl`. The whole CI run took about 36 minutes on 8 cores, of which 33.4 minutes were
+`signoff run` on the macro (2.9 of them the planted faults) and 19 s on the array. The simulations sum to 234
+minutes of one core, over the aim of 30 minutes and 150 core-minutes. The two full-array pattern runs
+(23 and 22 minutes) set the wall time, and the ten critical pattern runs (10 to 12 minutes each, 111
+minutes together) most of the core time. That budget is listed in `signoff/pending` as not met.

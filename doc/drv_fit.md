@@ -26,7 +26,7 @@ sigma 3.9 mV.um (n) and 2.2 mV.um (p) over sqrt(WL), a mobility factor of 0.5 %.
 W and 2 nm in L. The last three are turned into a sigma of ln(beta) through the fitted derivatives, so the
 strong narrow-width effect of the 0.18 um PMOS (10 % of beta) is kept.
 
-Fitted devices of the resized cell at tt (run F2):
+Fitted devices at tt (run F2, with the 0.30 um pull-up that the sizing tried before settling on 0.26 um):
 
 | device | W/L (um) | n, 27 C | Ioff (pA), 27 C | Vth (mV), 27 C | n, 85 C | Ioff (pA), 85 C | sigma Vth (mV) |
 |---|---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ the QB-low state enters with its devices mirrored. The DRV of a cell is the larg
 forms, which are jointly normal, and its mean and sigma follow from Clark's moments of the maximum of two
 normal variables. The 3-sigma case is that mean plus three sigma, the statistic of the 40-sample bench.
 
-Coefficients at tt, 85 C, resized cell (run F2). Roles are those of the paper's Fig. 1, M1 to M6, with
+Coefficients at tt, 85 C, with the 0.30 um pull-up (run F2). Roles are those of the paper's Fig. 1, M1 to M6, with
 Q as the low node V1:
 
 | role | device | b_i (mV/mV) | a_i (mV per unit dbeta/beta) |
@@ -74,23 +74,55 @@ and the access devices hardly matter.
 
 ## Model against ngspice
 
-The schematic figures come from the existing `drv` bench, in which the smaller hold-SNM lobe closes.
-Its 3-sigma case is mean plus three sigma of 40 mismatch samples, and the worst of those 40 is given too.
+The schematic and extracted figures come from the `drv` bench, in which the smaller hold-SNM lobe
+closes. Its 3-sigma case is mean plus three sigma of 40 mismatch samples. All at tt.
 
-| cell | temp | case | model (mV) | schematic (mV) | runs |
+| pull-up (um) | temp | case | model (mV) | drv bench (mV) | runs |
 |---|---|---|---|---|---|
-| before, pull-up 0.18/0.13 | 27 C | DRV(0), Eq. 9 | 18.9 | | F1 | `drv_fit` at tt, 27 and 85 C, pull-up 0.18/0.13 | 60a473e |
-| F2 | `drv_fit` at tt, 27 and 85 C (`make drv-fit`) | 8586a0b |
+| 0.18/0.13, first cut | 27 C | matched cell | 66.4 | 69.7 | F1, D1 (schematic) |
+| 0.18/0.13 | 27 C | 3 sigma | 131.6 | 130.1 | F1, D2 (schematic) |
+| 0.18/0.13 | 85 C | matched cell | 78.6 | 87.3 | F1, D1 (schematic) |
+| 0.18/0.13 | 85 C | 3 sigma | 145.5 | 146.1 | F1, D2 (schematic) |
+| 0.30/0.13, trial | 27 C | matched cell | 49.7 | 58.4 | F2, D3 (schematic) |
+| 0.30/0.13 | 27 C | 3 sigma | 104.5 | 106.3 | F2, D4 (schematic) |
+| 0.30/0.13 | 85 C | matched cell | 60.7 | 68.9 | F2, D3 (schematic) |
+| 0.30/0.13 | 85 C | 3 sigma | 118.3 | 120.9 | F2, D4 (schematic) |
+| 0.26/0.13, released | 27 C | matched cell | 51.5 | 58.9 | F3, D7 (extracted) |
+| 0.26/0.13 | 27 C | 3 sigma | 108.5 | 112.3 | F3, D8 (extracted) |
+| 0.26/0.13 | 85 C | 3 sigma | 123.3 | 126.7 | F3, D6 (extracted) |
+
+The 3-sigma cases agree within 4 mV. The matched cell reads 3 to 9 mV low in the model, which has no
+drain-induced barrier lowering.
+
+## Sizing
+
+A longer pull-down was tried first, as the specification's sizing asks, but in this kit the low-Vt
+NMOS leaks more at longer L for the same W/L (Vth 385 mV at 0.18 um, 350 mV at 0.22 um). With the 0.30
+um pull-up, a 0.61/0.22 pull-down raised the 3-sigma DRV at 85 C from 120.9 to 130.5 mV in the bench
+(117.7 to 129.0 mV in the model, run D5 and Z1), so the pull-down stays at 0.50/0.18, already longer
+than the 0.13 um minimum and widened to a cell ratio of 1.6 against the access device.
+
+The pull-up is widened from 0.18 to 0.26 um. At 0.30 um the write margin at sf_cold (mean less three
+sigma of 40) came to 110.0 mV against 100 mV needed, within the sampling error of 40 runs and above
+what the macro's own wordline gives, and at 0.26 um to 127.6 mV (run K1, schematic). The released
+cell gives 124.2 mV on its extracted layout in the sign-off run C2 of the README.
+
+## Runs
+
+| Run | Command | Commit |
+|---|---|---|
+| F1 | `drv_fit` at tt, 27 and 85 C, pull-up 0.18/0.13 | 60a473e |
+| F2 | `drv_fit` at tt, 27 and 85 C (`make drv-fit`), pull-up 0.30/0.13 | 8586a0b |
+| F3 | `drv_fit` at every corner, 27 and 85 C, released cell | de6608c (see the datasheet) |
 | D1 | `drv --samples 0` at tt, 27 and 85 C | f6a285c |
 | D2 | `drv` at tt, 40 samples, 27 C and 85 C | f6a285c and 60a473e |
 | D3 | `drv --samples 0` at tt, 27 and 85 C | 8586a0b |
 | D4 | `drv` at tt, 40 samples, 85 C and 27 C, cell of 8586a0b | 60a473e and acf962c |
 | D5 | `drv` at tt, 85 C, 40 samples, pull-down 0.61/0.22 and pull-up 0.30/0.13 | 60a473e |
+| D6 to D8 | `drv` at every corner and at tt, 27 C, released cell (see the datasheet) | 726c079 and de6608c |
 | K1 | `write_margin` at sf_cold and ss_cold, `read_snm` at fs_hot and ff_hot, `hold_snm` at fs_hot, 40 samples, cell of 8586a0b (write margin also with a 0.26/0.13 pull-up) | acf962c |
 | Z1 | `model/drv_sizing.py --draws 100` at tt, 85 C, on the header of F1 | acf962c |
 
 Runs D2, D4, D5 and K1 on a commit before 8586a0b had the cell's sizes edited in for the run. The
-benches and the configuration are the same in all these commits.
-
-Not run: the DRV fit and the drv bench at the other four corners, the caps at tt, ss_cold (read and hold)
-and sf_cold (read and hold), the whole `signoff run`, and any extracted cell.
+benches and the configuration are the same in all these commits. The whole sign-off (run C2 of the
+README) ran the caps at every corner on the released, extracted cell.
