@@ -42,7 +42,8 @@ Findings of the first review
      - Precharge starts on DONE from a replica amplifier that fires on every taken cycle, with the
        replica wordline, so the margin tracks the corner.
      - access prints precharge_margin_ns (column 15 resolved to PRE_N falling) at ss_cold, both
-       temperature ends. The ff_hot point comes with the corner work.
+       temperature ends, and pattern_crit prints it at every corner (0.52 ns at ff_hot in run C2).
+       See also P1 below.
    * - L1
      - high
      - fs_hot, SLEEP taken and the clock stopped. HA is off and HR waits for an edge, so VDDA floats.
@@ -103,14 +104,14 @@ Findings of the first review
      - read_snm at fs_hot or ff_hot, 1.08 V, 85 C, with the sampling error of a sigma from 40
        samples.
      - Cell ratio sized for 60 mV plus 3 sigma and corner loss.
-     - read_snm at all five corners with 40 samples. The sweep of the cell ratio comes with the
-       corner work.
+     - read_snm at all five corners with 40 samples. `make drv-sizing` sweeps the cell in the DRV
+       model (doc/drv_fit.md).
    * - B5
      - medium
      - write_margin at sf_cold, 1.08 V. A doubled pull-up fails outright.
      - The pull-up is capped by the 3-sigma write margin at sf_cold.
-     - write_margin at all five corners with 40 samples. The sweep of the pull-up comes with the
-       corner work.
+     - write_margin at all five corners with 40 samples. The pull-up was taken to 0.30 um (110.0 mV)
+       and back to 0.26 um (127.6 mV, 124.2 mV extracted in run C2), see doc/drv_fit.md.
 
 Cases of the second review
 --------------------------
@@ -142,8 +143,8 @@ All four cases held for the plan as it stood. The design now handles each of the
        its leakage.
      - VDDL counts in both idle and retention power, and is left out of active power only.
      - retention prints ratio_pct with VDDL and ratio_without_vddl_pct for comparison. The case
-       held: the worst ratio is 47.6 % with VDDL and 22.9 % without (run R1), so the row is open in
-       signoff/pending until the input latches are power-gated.
+       held: the worst ratio was 47.6 % with VDDL and 22.9 % without (run R1). The controller is now
+       power-gated (G1 below) and the worst ratio is 20.7 % in run C2.
    * - R3
      - high
      - Firing every amplifier on every cycle, as precharge needs DONE after writes too, overwrites Q
