@@ -54,8 +54,9 @@ proc cell_deck {path header netlist celsius rails} {
     write_file $path $lines
 }
 
-# The array (its cells named as in cells/array.spice) on the retention rail behind the pin's 50 ohm and 100 pF, wordlines
-# low, bitlines at the rail, a checkerboard in the cells and zeros in the dummy ring.
+# The array (its cells named as in cells/array.spice) on the retention rail behind the pin's 50 ohm
+# and 100 pF, wordlines low, bitlines at the rail, a checkerboard in the cells and zeros in the dummy
+# ring.
 proc array_deck {path header netlist array vret} {
     set stream [open $array]
     set cells {}
@@ -77,7 +78,7 @@ proc array_deck {path header netlist array vret} {
     if {![regexp -nocase -line {^\.subckt\s+array\s} $text]} {
         error "$netlist: no array subcircuit"
     }
-    set flat [regexp -nocase {\sx0_0_q\s} $text]
+    set separator [expr {[regexp -nocase {\sx0_0_q\s} $text] ? "_" : "."}]
 
     set lines [list "array retention leakage on a $vret V rail" ".include $header" ".include $netlist" ""]
     lappend lines "VRETSRC vret_src 0 $vret" "RRET vret_src VDDA 50" "CRET VDDA 0 100p"
@@ -86,7 +87,6 @@ proc array_deck {path header netlist array vret} {
         set one [expr {[regexp {^(\d+)_(\d+)$} $name -> row col] && ($row + $col) % 2}]
         set q [expr {$one ? $vret : 0}]
         set qb [expr {$one ? 0 : $vret}]
-        set separator [expr {$flat ? "_" : "."}]
         lappend lines ".ic v(xarr.x$name${separator}q)=$q v(xarr.x$name${separator}qb)=$qb"
     }
     lappend lines "" ".save i(vretsrc)" ".tran 1n 2u"

@@ -128,6 +128,7 @@ if {[catch {
             xdt { lappend named [list $name [expr {$index + 1}] [expr {$span - 1}]] }
             xdl { lappend named [list $name 0 [expr {$index + 1}]] }
             xdr { lappend named [list $name [expr {$span - 1}] [expr {$index + 1}]] }
+            default { error "dummy cell $name is on no edge of the ring" }
         }
     }
     foreach cell $named {
