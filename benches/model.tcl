@@ -89,7 +89,8 @@ proc array_deck {path header netlist array vret} {
         set qb [expr {$one ? 0 : $vret}]
         lappend lines ".ic v(xarr.x$name${separator}q)=$q v(xarr.x$name${separator}qb)=$qb"
     }
-    lappend lines "" ".save i(vretsrc)" ".tran 1n 2u"
+    # ngspice caps its step at the print step unless a maximum is given
+    lappend lines "" ".save i(vretsrc)" ".tran 1n 2u 0 20n"
     lappend lines ".meas tran i_early avg i(vretsrc) from=1u to=1.5u"
     lappend lines ".meas tran i_late avg i(vretsrc) from=1.5u to=2u" ".end"
     write_file $path $lines

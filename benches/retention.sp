@@ -3,6 +3,9 @@
 .include ../macro/bailrail.spice
 .include stim/retention.inc
 
+* The macro benches' trtol of 21 stops this one's first wake with 'Timestep too small' at sf, 27 C.
+.option trtol=14
+
 * Idle is defined at 1.2 V at every corner, so this bench holds its own supply there.
 .param vsup=1.2
 .param vret=0.55

@@ -64,18 +64,21 @@ proc program {name} {
         pattern_full - pattern_crit {
             lappend cycles reset idle idle
             for {set row 0} {$row < 16} {incr row} { lappend cycles [list write $row P] }
-            # reads interleaved with writes of the opposite data into the next row, on two rows
-            for {set row 0} {$row < 2} {incr row} {
-                lappend cycles [list read $row pre] [list write [expr {$row + 1}] P]
+            # The access sequences run on the critical netlist only, at every corner, so the full
+            # array spends its cycles on the pattern itself.
+            if {$name eq "pattern_crit"} {
+                # a read, then a write of the opposite word into the next row while Q must hold
+                # The two patterns give each bit of Q both ways.
+                lappend cycles {read 0 pre} {write 1 P}
+                # a write followed by a read of the next row, which holds the opposite word
+                lappend cycles {write 8 P} {read 9 pre}
             }
-            # a write followed by a read of the next row, which holds the opposite word
-            lappend cycles {write 8 P} {read 9 pre}
             lappend cycles idle {mark sleep} sleep {stop 3000} wake idle {mark wake}
             for {set row 0} {$row < 16} {incr row} {
                 if {$row == 15} { lappend cycles {mark last} }
                 lappend cycles [list read $row wake]
             }
-            lappend cycles idle idle
+            lappend cycles idle
         }
         wake {
             lappend cycles reset sleep sleep {mark request} {wake 15} {ce 15} {read 15 wake}
@@ -84,7 +87,7 @@ proc program {name} {
         }
         access {
             lappend cycles reset idle idle {read 15 pre} {write 15 P} {mark first} {read 15 pre} \
-                {write 15 N} {mark second} {read 15 pre} idle idle
+                {write 15 N} {mark second} {read 15 pre} idle
         }
         active {
             # two pairs to settle, then the measured window of four pairs
@@ -96,7 +99,7 @@ proc program {name} {
             lappend cycles {mark end} idle
         }
         retention {
-            lappend cycles reset idle idle idle {mark idle} {stop 300 low} idle {mark sleep} sleep \
+            lappend cycles reset idle idle idle {mark idle} {stop 300 low} {mark sleep} sleep \
                 {stop 20000000 end}
         }
         default {

@@ -1,5 +1,9 @@
 * macro supplies and loads, shared by the macro benches
 
+* Truncation error allowed at three times ngspice's default, which cuts a run by a third with every
+* bit unchanged. At 30 the wake after retention stops with 'Timestep too small'.
+.option trtol=21
+
 * 1.2 V rail behind 2 ohm, shared by VDD and VDDL through an ammeter each
 VSUP sup_src 0 {vsup}
 RSUP sup_src sup 2

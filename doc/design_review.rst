@@ -33,8 +33,8 @@ Findings of the first review
      - high
      - Write row 0, then read row 1. A late WDEN leaves the bitlines low as row 1 opens.
      - As O1.
-     - The pattern benches interleave R(r) with W(r+1) of the opposite data, and the active bench
-       checks its reads (bit_errors). Covered now.
+     - pattern_crit reads row 0 and writes the opposite word into row 1 in the next cycle, at every
+       corner, and the active bench checks its reads (bit_errors). Covered now.
    * - O3
      - medium
      - ss_cold read with the precharge delay shortened by synthesis. The equaliser shorts the bitlines
@@ -151,8 +151,8 @@ All four cases held for the plan as it stood. The design now handles each of the
        during a write.
      - The replica has its own strobe (SAER) on every taken cycle, and the 16 data amplifiers fire
        only on reads.
-     - The pattern benches sample Q at the end of the write that follows each read (hold_errors,
-       part of bit_errors). Covered now.
+     - pattern_crit and access sample Q at the end of the write that follows a read (hold_errors,
+       part of bit_errors), each bit both ways over the two patterns. Covered now.
    * - R4
      - medium
      - The retention bench ran at the corner's supply, so idle power was taken at 1.32 V or 1.08 V.
@@ -235,7 +235,8 @@ split controller, which is a change of architecture.
        a row holding the opposite word was never run.
      - The pattern programs add W(8) then R(9). In the checkerboard row 9 holds the opposite word of
        row 8.
-     - pattern_crit at every corner (ss_cold and ff_hot among them) and pattern_full.
+     - pattern_crit at every corner (ss_cold and ff_hot among them). pattern_full leaves these
+       access sequences to it and runs the pattern alone, to save time.
    * - V1
      - medium
      - VDDA rose above VDD at the sleep edge right after a read (+286 to +323 mV, 1.64 V at ff_hot)

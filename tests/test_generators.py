@@ -53,6 +53,21 @@ def test_stimulus_samples_only_real_cells():
     assert len([line for line in full if " wake " in line]) == 256
 
 
+def sample_kinds(name):
+    lines = (ROOT / "benches" / "stim" / f"{name}.checks").read_text().splitlines()
+    return [line.split()[1] for line in lines if not line.startswith("#")]
+
+
+def test_access_sequences_run_on_the_critical_netlist():
+    # read 0 then write 1, and write 8 then read 9, each on the one real cell of column 15
+    crit = sample_kinds("pattern_crit")
+    assert crit.count("pre") == 2
+    assert crit.count("hold") == 2 + 16
+    full = sample_kinds("pattern_full")
+    assert "pre" not in full
+    assert full.count("hold") == 16
+
+
 def test_bad_arguments_fail_clearly(tmp_path):
     done = tcl("benches/stimulus.tcl", "noprogram", cwd=tmp_path)
     assert done.returncode != 0 and "no program named 'noprogram'" in done.stderr

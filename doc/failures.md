@@ -13,6 +13,16 @@ and active benches, 200 us for the retention hold). The same 120 ns then took 10
 and 58 s at the default, but the default failed to converge (next entry).
 Run: scratch runs of the pattern_crit deck at tt, 120 ns, four settings of step and reltol.
 
+## Model bench array run at 1 ns steps
+
+Symptom: the model bench took about 60 s at each corner in run C2, 54 s of it in the 2 us transient
+of the array on the retention rail.
+Cause: the deck gave no maximum step, so ngspice held the step at the 1 ns print step through a run
+whose currents settle within a few nanoseconds.
+Fix: the deck allows 20 ns steps. The array run then took 4.7 s at tt, and the leakage error stayed
+at 0.131 % (7.7694 nA from the model against 7.7796 nA from the array).
+Run: `signoff sim signoff/bailrail.toml model --corner tt`.
+
 ## Timestep too small on the supply node
 
 Symptom: macro runs stopped with "Timestep too small ... trouble with node sup", during the wake (the
@@ -115,17 +125,25 @@ Fix: none aimed at it. Since the controller split and the rail discharge of comm
 completes (19.96 %), so we keep the case in the retention row and watch it.
 Run: `signoff sim signoff/bailrail.toml retention` at commit 9b0652e, and again at commit 04f47b3.
 
-## Looser truncation tolerance stops the retention bench
+## Looser solver tolerances stop runs at the supply switches
 
-Symptom: with `trtol=21` in the solver options the retention bench at sf_cold, 27 C stops with
-"Timestep too small ... node sup" at 23.9 to 25.9 ns, on the first wake after reset, when HP and HC
-charge VDDP and VDDC from 0 V. The same deck runs through with the default trtol, with or without KLU.
-Cause: not found. The controller's gated cells power up from 0 V there for the first time.
-Fix: the options keep the default trtol and add only `klu`, which took the run from 173 s to 157 s.
-The pattern, wake and access benches ran with `trtol=21` too (pattern_crit at tt in 444 s, 0 errors),
-but one stop at any corner voids a row, so the faster setting is not used.
-Run: `signoff sim` of the retention bench at sf_cold, 27 C, at commit 04f47b3 with `klu trtol=21`,
-`trtol=21`, `klu` and neither.
+Symptom: with `trtol=21` the retention bench at sf_cold, 27 C stops with "Timestep too small ... node
+sup" at 23.9 to 25.9 ns, on the first wake after reset, with or without KLU. Looser settings stop the
+critical pattern bench the same way. At `trtol=30` it stops at 3284 ns at ss_cold with the inverse
+pattern, on the wake after retention. Trapezoidal integration with `trtol=21` stops at 302 ns at
+ss_cold, just after the sleep edge. A reltol of 1e-3 (with trtol 7 or 2) or 5e-4 (trtol 4) stops on
+the first wake at 24 to 27 ns.
+Cause: not found. Every stop is at a supply switch, where the gated controller and the periphery
+power up from 0 V or are cut off.
+Fix: `benches/supplies.inc` sets `trtol=21` for the macro benches, and the retention bench sets 14.
+At 21 the critical pattern bench ran through at ss_cold with both patterns, at sf_cold with the
+checkerboard and at ff_hot with the inverse, with 0 bit errors. The precharge margin moved by 6 to
+23 ps from run C2's figure, VDDA above VDD by under 0.04 mV, and the runs were 1.46 to 1.66 times
+faster. The first 60 ns (reset and first wake) ran through at every corner, and at tt on the full
+array. At 14 the retention bench at sf_cold, 27 C ran through with idle power 107.5 nW against 108.9
+nW and the ratio at 11.81 % against 11.67 % in C2, 1.31 times faster.
+Run: ngspice on the decks of run C2 (commit 61ac319) with the option line added, and at the
+settings that stopped.
 
 ## A power measure overflows at the operating point
 
