@@ -3,8 +3,8 @@
 .include ../macro/bailrail.spice
 .include stim/retention.inc
 
-* The macro benches' trtol of 21 stops this one's first wake with 'Timestep too small' at sf, 27 C.
-.option trtol=14
+* ngspice's default, as trtol 21 stopped the first wake at sf_cold, 27 C and 14 at fs_hot, 27 C
+.option trtol=7
 
 * Idle is defined at 1.2 V at every corner, so this bench holds its own supply there.
 .param vsup=1.2

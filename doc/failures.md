@@ -127,6 +127,142 @@ Run: `signoff sim signoff/bailrail.toml retention` at commit 9b0652e, and again 
 
 ## Looser solver tolerances stop runs at the supply switches
 
+Symptom: with `trtol=21` three runs of the whole sign-off stopped with "Timestep too small ... node
+sup" on the first wake after reset: pattern_crit at fs_hot with the inverse pattern (26.8 ns), the
+fifth mismatch sample of macro_write at sf_cold (24.5 ns) and, at `trtol=14`, retention at fs_hot,
+27 C (26.1 ns). Earlier, `trtol=21` had stopped retention at sf_cold, 27 C (23.9 to 25.9 ns, with or
+without KLU). Looser settings stop the critical pattern bench too. At `trtol=30` it stops at 3284 ns at
+ss_cold with the inverse pattern, on the wake after retention. Trapezoidal integration with
+`trtol=21` stops at 302 ns at ss_cold, just after the sleep edge. A reltol of 1e-3 (with trtol 7 or
+2) or 5e-4 (trtol 4) stops the first wake at 24 to 27 ns.
+Cause: not found. In the run at fs_hot the 23 input latches of the gated controller open together as
+VDDC comes up (their shared enable, one nor3_1 cell, falls from 0.86 to 0.42 V in 0.4 ns), and the
+solver took 0.37 ns steps into that edge before it stopped. Every other stop is at a supply switch
+too.
+Fix: `benches/supplies.inc` sets `trtol=21`, and the benches with a run that stopped there
+(pattern_crit, access with macro_write, retention) set ngspice's default of 7 back. pattern_full,
+active and wake ran through at 21 at all their corners in run C3. At 21 the critical pattern bench
+had also run through at ss_cold with both patterns, at sf_cold with the checkerboard and at ff_hot
+with the inverse, with 0 bit errors, the precharge margin within 6 to 23 ps of run C2 and VDDA above
+VDD within 0.04 mV, 1.46 to 1.66 times faster. The full array at tt gave 0 errors and VDDA above VDD
+22.84 mV against 22.90 mV in C2, 1.5 times faster.
+Run: the sign-off run C3 (.ci/run of commit a07f52d), and ngspice on the decks of run C2 (commit
+61ac319) with the option line added.
+
+## Model bench array run at 1 ns steps
+
+Symptom: the model bench took about 60 s at each corner in run C2, 54 s of it in the 2 us transient
+of the array on the retention rail.
+Cause: the deck gave no maximum step, so ngspice held the step at the 1 ns print step through a run
+whose currents settle within a few nanoseconds.
+Fix: the deck allows 20 ns steps. The array run then took 4.7 s at tt, and the leakage error stayed
+at 0.131 % (7.7694 nA from the model against 7.7796 nA from the array).
+Run: `signoff sim signoff/bailrail.toml model --corner tt`.
+
+## Timestep too small on the supply node
+
+Symptom: macro runs stopped with "Timestep too small ... trouble with node sup", during the wake (the
+wake deck at ss_cold, -20 C, at 36.3 ns, every time) and in the quiet retention hold (8 of the 10
+retention runs of the whole sign-off run of commit 37fab90, which used trapezoidal integration).
+Cause: two things. Trapezoidal integration rings on the stiff node inside each MIM capacitor (the kit
+puts 55 mohm in series with it) once the hold takes long steps. And with the default gmin the header
+turn-on did not converge at reltol 1e-3, nor with Gear at 1e-4.
+Fix: Gear integration, reltol 1e-4, gmin 1e-15 and itl4 100 for every bench (`[spice] options`).
+Run: the wake deck to 60 ns at ss_cold, -20 C, with six solver settings (only those with gmin 1e-15
+passed), and the whole sign-off run of commit 37fab90.
+
+With those settings two of ten retention runs still stopped (commit 0565610, sf_cold at 27 C at 25.4 ns
+into the wake, ff_hot at 85 C). The SR latches of the 17 amplifiers are symmetric, so they sat exactly
+balanced while VDDP ramped up on the wake, and the dummy cells started balanced at the operating point.
+The latch now has wider pull-ups on its holdb side, so it powers up the same way every time, and every dummy cell
+starts holding a 0. The sf_cold run then went past the wake, where the unchanged deck stopped at
+25.4 ns every time, and neither a 100 pF capacitor on the supply nor maxord 2 had helped.
+
+## Latch enable lost its WDEN term
+
+Symptom: the synthesised controller opened its input latches on `!CLK & !WLR` alone.
+Cause: `!WDEN` adds nothing to `!CLK` logically (WDEN is only high while CLK is), so ABC dropped it.
+Fix: the enable cone is mapped on its own first, with WDEN as a cut, and the synthesis script asserts
+that the three-input NOR survives.
+Run: `make ctrl`, and tests/test_ctrl_spice.py.
+
+## Wordline pulse at the wake release edge
+
+Symptom: in the controller's Icarus run, with CE held high through a wake, WLEN pulsed for the high
+phase of the edge that released CLAMP and ISO, although that cycle was not taken.
+Cause: `awake` rises inside that high phase, and WLEN was gated by the combinational READY.
+Fix: `awake` is latched with the inputs, and a cycle needs the latched copy.
+Run: the controller's Icarus sequence (reset, wake with CE high, write, read, sleep, wake).
+
+## Early precharge on the first read after a wake
+
+Symptom: PRE_N fell as soon as WLR fell on the first read after a wake or a reset, before the replica
+amplifier had answered.
+Cause: the replica's SR latch loses its state while VDDP is off, so DONE can already equal the new
+toggle value.
+Fix: the replica fires once on the low phase after the wake's second edge, so that DONE matches the
+toggle before any cycle is taken.
+Run: the controller's Icarus sequence.
+
+## False lobes in the SNM measurement
+
+Symptom: a scratch cell with a narrowed pull-down that had lost one state still gave +4.7 and +3.1 mV
+of hold SNM, and its DRV never crossed zero.
+Cause: the largest signed difference over the whole sweep picks up the region beyond each stable
+point, where the difference takes the opposite lobe's sign by up to the read disturb.
+Fix: benches/snm.py splits the two curves at the metastable point and takes one lobe on each side.
+Run: scratch hold sweeps of the narrowed cell at 27 C, and tests/test_snm.py.
+
+## Sense amplifier sized for too small a split
+
+Symptom: an amplifier sized for 50 mV at 6 sigma (input pair 12/0.15 um) drew 108 fC from VDDP per
+read, about 1.8 pC for 17 amplifiers, and VDDP sagged to 0.54 V under a read burst.
+Cause: the 50 mV target was far below the split the array gives, since the wordline is open for the
+whole high phase and the bitline falls by hundreds of mV before SAE.
+Fix: the amplifier is sized for 6 sigma under about 100 mV (input pair 3/0.4 um). The split at SAE
+was measured later by benches/sae_split.sp on column 15 (1113 to 1131 mV at ff_hot and ss_cold),
+against a 3-sigma offset of 41 to 49 mV (doc/sense_margin.md).
+Run: tests/cases/blocks/senseamp_tb.sp at tt, and 40-sample offset runs of the amplifier at four
+corners (scratch); then `make sense-margin` at commit 2a754f8.
+
+## Stale Q after a wake
+
+Symptom: the first wake bench reported a wake time of 177 ns.
+Cause: once ISO falls, a cycle before the first read, Q shows whatever the amplifiers' latches held
+when VDDP came back. The measure took the last time Q matched the expected word, which came from a
+later read of another row.
+Fix: the wake time is taken from the first time after the read's edge that every Q bit is within 10 %
+of its rail. Since then the latches are also skewed (see the timestep entry above), so they power up
+the same way every time, but Q is still not defined before the first read (in the full pattern run at
+tt every bit read 1 there).
+Run: the whole sign-off run of commit 37fab90, wake at ss_cold.
+
+## Retention ratio over 35 %
+
+Symptom: retention power came to 41.8 % of idle power at ff_hot, 85 C, against the 35 % limit. With
+the 20 ms hold the worst corner is sf_cold at 85 C with 47.6 %, and five of the nine corners that ran
+are over.
+Cause: the controller stays at 1.2 V in retention. At sf_cold, 85 C it leaks 0.21 uW there, 78 % of the
+retention power. Without VDDL the worst ratio is 22.9 % (fs_hot, 85 C).
+Fix: the controller is split. The sleep latch, the AWAKE, PRIME and header flops and the isolation of
+WLEN, WDEN and PRE_N (15 cells) stay on VDDL. The other 59 cells sit on VDDC behind a long-channel
+header (HC) that is switched with HP, and their flops are reset while AWAKE is low. The worst ratio
+is now 20.8 % (fs_hot, 85 C), with 17 nA left on VDDL there.
+Run: the whole sign-off run of commit 37fab90 (ff_hot, 85 C), and `signoff sim signoff/bailrail.toml
+retention` at commit 9b0652e (every corner and temperature). After the fix, `signoff sim
+signoff/bailrail.toml retention` at commit 04f47b3, every corner and temperature.
+
+## Retention run at ff_hot, 85 C stops
+
+Symptom: the retention bench at ff_hot, 85 C stops with "Timestep too small ... node sup" at 355.6 ns,
+just after the falling clock edge before the sleep edge, in every run since commit 0565610.
+Cause: not found. The latch skew that cured the wake stops did not help here.
+Fix: none aimed at it. Since the controller split and the rail discharge of commit 04f47b3 the run
+completes (19.96 %), so we keep the case in the retention row and watch it.
+Run: `signoff sim signoff/bailrail.toml retention` at commit 9b0652e, and again at commit 04f47b3.
+
+## Looser solver tolerances stop runs at the supply switches
+
 Symptom: with `trtol=21` the retention bench at sf_cold, 27 C stops with "Timestep too small ... node
 sup" at 23.9 to 25.9 ns, on the first wake after reset, with or without KLU. Looser settings stop the
 critical pattern bench the same way. At `trtol=30` it stops at 3284 ns at ss_cold with the inverse
