@@ -67,9 +67,10 @@ proc program {name} {
             # The access sequences run on the critical netlist only, at every corner, so the full
             # array spends its cycles on the pattern itself.
             if {$name eq "pattern_crit"} {
-                # a read, then a write of the opposite word into the next row while Q must hold
-                # The two patterns give each bit of Q both ways.
-                lappend cycles {read 0 pre} {write 1 P}
+                # reads interleaved with writes of the opposite data into the next row, on two rows
+                for {set row 0} {$row < 2} {incr row} {
+                    lappend cycles [list read $row pre] [list write [expr {$row + 1}] P]
+                }
                 # a write followed by a read of the next row, which holds the opposite word
                 lappend cycles {write 8 P} {read 9 pre}
             }
@@ -79,6 +80,9 @@ proc program {name} {
                 lappend cycles [list read $row wake]
             }
             lappend cycles idle
+            # A critical program two cycles shorter stopped ngspice on the wake at ff_hot, so this
+            # one keeps the length that runs through at every corner.
+            if {$name eq "pattern_crit"} { lappend cycles idle }
         }
         wake {
             lappend cycles reset sleep sleep {mark request} {wake 15} {ce 15} {read 15 wake}

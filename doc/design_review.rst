@@ -33,8 +33,8 @@ Findings of the first review
      - high
      - Write row 0, then read row 1. A late WDEN leaves the bitlines low as row 1 opens.
      - As O1.
-     - pattern_crit reads row 0 and writes the opposite word into row 1 in the next cycle, at every
-       corner, and the active bench checks its reads (bit_errors). Covered now.
+     - pattern_crit reads rows 0 and 1, each followed by a write of the opposite word into the next
+       row, at every corner, and the active bench checks its reads (bit_errors). Covered now.
    * - O3
      - medium
      - ss_cold read with the precharge delay shortened by synthesis. The equaliser shorts the bitlines

@@ -59,10 +59,10 @@ def sample_kinds(name):
 
 
 def test_access_sequences_run_on_the_critical_netlist():
-    # read 0 then write 1, and write 8 then read 9, each on the one real cell of column 15
+    # reads of rows 0 and 1 each followed by a write, and write 8 then read 9, on column 15's cells
     crit = sample_kinds("pattern_crit")
-    assert crit.count("pre") == 2
-    assert crit.count("hold") == 2 + 16
+    assert crit.count("pre") == 3
+    assert crit.count("hold") == 3 + 16
     full = sample_kinds("pattern_full")
     assert "pre" not in full
     assert full.count("hold") == 16

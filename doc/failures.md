@@ -134,20 +134,23 @@ fifth mismatch sample of macro_write at sf_cold (24.5 ns) and, at `trtol=14`, re
 without KLU). Looser settings stop the critical pattern bench too. At `trtol=30` it stops at 3284 ns at
 ss_cold with the inverse pattern, on the wake after retention. Trapezoidal integration with
 `trtol=21` stops at 302 ns at ss_cold, just after the sleep edge. A reltol of 1e-3 (with trtol 7 or
-2) or 5e-4 (trtol 4) stops the first wake at 24 to 27 ns.
+2) or 5e-4 (trtol 4) stops the first wake at 24 to 27 ns. Even at the default trtol, a critical
+program two cycles shorter (one read-and-write pair and the closing cycle left out) stopped at
+ff_hot with the inverse pattern at 3265.6 ns, on the wake after retention.
 Cause: not found. In the run at fs_hot the 23 input latches of the gated controller open together as
 VDDC comes up (their shared enable, one nor3_1 cell, falls from 0.86 to 0.42 V in 0.4 ns), and the
 solver took 0.37 ns steps into that edge before it stopped. Every other stop is at a supply switch
 too.
 Fix: `benches/supplies.inc` sets `trtol=21`, and the benches with a run that stopped there
-(pattern_crit, access with macro_write, retention) set ngspice's default of 7 back. pattern_full,
+(pattern_crit, access with macro_write, retention) set ngspice's default of 7 back. The critical
+program keeps the length of run C2, whose runs all completed. pattern_full,
 active and wake ran through at 21 at all their corners in run C3. At 21 the critical pattern bench
 had also run through at ss_cold with both patterns, at sf_cold with the checkerboard and at ff_hot
 with the inverse, with 0 bit errors, the precharge margin within 6 to 23 ps of run C2 and VDDA above
 VDD within 0.04 mV, 1.46 to 1.66 times faster. The full array at tt gave 0 errors and VDDA above VDD
 22.84 mV against 22.90 mV in C2, 1.5 times faster.
-Run: the sign-off run C3 (.ci/run of commit a07f52d), and ngspice on the decks of run C2 (commit
-61ac319) with the option line added.
+Run: the sign-off runs C3 (.ci/run of commit a07f52d) and C4 (commit 2a6566a), and ngspice on the
+decks of run C2 (commit 61ac319) with the option line added.
 
 ## Model bench array run at 1 ns steps
 
