@@ -70,7 +70,7 @@ def main(argv):
     axes[1][0].set_ylabel("Q0 to Q3 (offset)")
     axes[2][0].set_ylabel("rail (V)")
     axes[2][1].legend(loc="lower right", fontsize=7)
-    axes[0][0].set_title("write, read and write interleaved, sleep")
+    axes[0][0].set_title("writes, then the sleep edge")
     axes[0][1].set_title("wake and read back")
     figure.tight_layout()
     output = Path(argv[1])

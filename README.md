@@ -35,8 +35,8 @@ simulates the whole circuit at transistor level in ngspice.
 
 ## Results
 
-Each figure is the worst over the corners and conditions of its row, from run **C2**, `.ci/run` of
-commit 61ac319 in a fresh clone with an empty HOME. The bitcell and the array are simulated from their
+Each figure is the worst over the corners and conditions of its row, from run **C5**, `.ci/run` of
+commit e9c153a in a fresh clone with an empty HOME. The bitcell and the array are simulated from their
 extracted layout, and the periphery and controller from their SPICE and synthesised netlists. Tags:
 **extracted** is a bench on the extracted cell alone, **schematic** a macro bench (extracted array
 and cells, schematic periphery, which signoff calls schematic), **model** the real-number model, and
@@ -49,9 +49,9 @@ and cells, schematic periphery, which signoff calls schematic), **model** the re
 | Read SNM at 1.08 V, mean - 3 sigma of 40 | at least 60 mV | 152.6 mV | fs_hot | extracted | met |
 | Write margin at 1.08 V, mean - 3 sigma of 40 | at least 100 mV | 124.2 mV | sf_cold | extracted | met |
 | Retention over idle power, 0.55 V, 27 and 85 C | at most 35 % | 20.7 % | fs_hot, 85 C | schematic | met |
-| Wake to first correct read | at most 50 ns | 35.57 ns | ss_cold, -20 C | schematic | met |
+| Wake to first correct read | at most 50 ns | 35.58 ns | ss_cold, -20 C | schematic | met |
 | Bits wrong after the wake | 0 | 0 of 31 | ss_cold, -20 and 85 C | schematic | met |
-| Active power, checkerboard write and read | at most 200 uW | 191.3 uW | tt, 1.2 V, 27 C | schematic | met |
+| Active power, checkerboard write and read | at most 200 uW | 189.8 uW | tt, 1.2 V, 27 C | schematic | met |
 | Model leakage against the transistors | within 25 % | 1.85 % | ss_cold | model | met |
 | Full array, bits wrong (256 checked) | 0 | 0 of 256 in each pattern | tt, both patterns | schematic | met |
 | Critical row and column, bits wrong (31 checked) | 0 | 0 | all five corners, both patterns | schematic | met |
@@ -76,20 +76,21 @@ Rows of our own, run with the specification's in the same sign-off:
 The three planted faults of `signoff/bailrail.toml` (write data swapped in the write driver, caught
 by read access; the dummy rows' wordlines drawn to VDDA, caught by the model's leakage row; the input
 latches opening under an open row, caught by the controller bench) and the drawn one of
-`signoff/array.toml` (a wordline drawn into the dummy column, caught by LVS) are each caught in C2.
-Both configurations end in SIGNOFF PASS in C2. `signoff/pending` still lists what lies outside
+`signoff/array.toml` (a wordline drawn into the dummy column, caught by LVS) are each caught in C5.
+Both configurations end in SIGNOFF PASS in C5. `signoff/pending` still lists what lies outside
 signoff's checks and is open: the misses that `make crossings` found outside CI (doc/crossings.md)
 and the CI time budget (below).
 
-![Full array at tt: writes, interleaved reads and writes, the sleep edge with VDDA falling to VRET, and the wake with every row read back](doc/plots/pattern_full.png)
+![Full array at tt: writes, the sleep edge with VDDA falling to VRET, and the wake with every row read back](doc/plots/pattern_full.png)
 
-The plot is the full array at tt with the checkerboard (run C2, pattern_full, pat = 0), drawn by
+The plot is the full array at tt with the checkerboard (run C5, pattern_full, pat = 0), drawn by
 `benches/plot_waves.py`. Q0 to Q3 are offset by 1.4 V each. The drawn array is below, at the corner
 of the dummy ring (doc/array_layout.md).
 
 ![Corner of the drawn array: dummy ring, memory cells, wordlines on Metal3 and bitlines on Metal2](doc/plots/array_layout.png)
 
-Other figures of run C2, at their worst corner:
+Other figures of run C2, at their worst corner. The circuits have not changed since, and the benches
+only in their programs and solver tolerance.
 
 | Figure | Value | Where |
 |---|---|---|
@@ -115,9 +116,9 @@ with read_slang, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in `$FLOW_H
 tcllib, GNU make and python3. The IHP SG13G2 kit must be under `$PDK_ROOT/ihp-sg13g2`. The two make
 targets below set up their own Python venv with pytest and matplotlib.
 
-The main job writes a checkerboard into the full array at typical, reads it back interleaved with
-writes, sends the macro into retention with the clock stopped, wakes it and reads every bit. It prints
-the bit errors and writes `build/main/pattern_full.png`. It takes about 25 minutes on one core:
+The main job writes a checkerboard into the full array at typical, sends the macro into retention
+with the clock stopped, wakes it and reads every bit. It prints the bit errors and writes
+`build/main/pattern_full.png`. It takes about 15 minutes on one core:
 
     make main
 
@@ -202,9 +203,11 @@ gates each) are still driven from the controller.
 
 ## Wall time
 
-`doc/walltime.md` tabulates the wall time of every bench and corner of run C2, written by
-`doc/walltime.tcl`. The whole CI run took about 36 minutes on 8 cores, of which 33.4 minutes were
-`signoff run` on the macro (2.9 of them the planted faults) and 19 s on the array. The simulations sum to 234
-minutes of one core, over the aim of 30 minutes and 150 core-minutes. The two full-array pattern runs
-(23 and 22 minutes) set the wall time, and the ten critical pattern runs (10 to 12 minutes each, 111
-minutes together) most of the core time. That budget is listed in `signoff/pending` as not met.
+`doc/walltime.md` tabulates the wall time of every bench and corner of run C5, written by
+`doc/walltime.tcl`. The whole CI run took about 35 minutes on 8 cores, of which 32.4 minutes were
+`signoff run` on the macro and 16 s on the array. The simulations sum to 220 minutes of one core, over
+the aim of 30 minutes and 150 core-minutes. The ten critical pattern runs (10 to 13 minutes each, 118
+minutes together) take most of the core time, and they still run at ngspice's default truncation
+tolerance, because a looser one stopped some of them at a supply switch (doc/failures.md). The
+full-array pattern runs, the active bench and the wake bench run at three times that tolerance
+(about 15, 7 and 4 minutes each). That budget is listed in `signoff/pending` as not met.
