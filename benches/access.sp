@@ -3,9 +3,6 @@
 .include ../macro/bailrail_crit.spice
 .include stim/access.inc
 
-* ngspice's default, as trtol 21 stopped the first wake of a mismatch sample at sf_cold
-.option trtol=7
-
 .param vsup={vdd}
 .param vret=0.55
 .param pat=0

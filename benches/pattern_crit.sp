@@ -3,9 +3,6 @@
 .include ../macro/bailrail_crit.spice
 .include stim/pattern_crit.inc
 
-* ngspice's default, as trtol 21 stopped the first wake at fs_hot with the inverse pattern
-.option trtol=7
-
 .param vsup={vdd}
 .param vret=0.55
 .param pat=0

@@ -3,6 +3,10 @@
 .include ../macro/bailrail.spice
 .include stim/pattern_full.inc
 
+* Truncation error allowed at three times ngspice's default, which cuts the run by a third. The
+* first wake after reset stopped at this setting in some runs of the other macro benches.
+.option trtol=21
+
 .param vsup={vdd}
 .param vret=0.55
 .param pat=0

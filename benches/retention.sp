@@ -3,9 +3,6 @@
 .include ../macro/bailrail.spice
 .include stim/retention.inc
 
-* ngspice's default, as trtol 21 stopped the first wake at sf_cold, 27 C and 14 at fs_hot, 27 C
-.option trtol=7
-
 * Idle is defined at 1.2 V at every corner, so this bench holds its own supply there.
 .param vsup=1.2
 .param vret=0.55

@@ -1,10 +1,5 @@
 * macro supplies and loads, shared by the macro benches
 
-* Truncation error allowed at three times ngspice's default, which cuts a run by a third with every
-* bit unchanged. The first wake after reset can stop with 'Timestep too small' at 21, so the benches
-* that stopped there at some corner or sample set the default back.
-.option trtol=21
-
 * 1.2 V rail behind 2 ohm, shared by VDD and VDDL through an ammeter each
 VSUP sup_src 0 {vsup}
 RSUP sup_src sup 2

@@ -141,9 +141,9 @@ Cause: not found. In the run at fs_hot the 23 input latches of the gated control
 VDDC comes up (their shared enable, one nor3_1 cell, falls from 0.86 to 0.42 V in 0.4 ns), and the
 solver took 0.37 ns steps into that edge before it stopped. Every other stop is at a supply switch
 too.
-Fix: `benches/supplies.inc` sets `trtol=21`, and the benches with a run that stopped there
-(pattern_crit, access with macro_write, retention) set ngspice's default of 7 back. The critical
-program keeps the length of run C2, whose runs all completed. pattern_full,
+Fix: only the benches whose every run completed at `trtol=21` set it (pattern_full, active and
+wake). pattern_crit, access with macro_write, and retention keep ngspice's default of 7. The
+critical program keeps the length of run C2, whose runs all completed. pattern_full,
 active and wake ran through at 21 at all their corners in run C3. At 21 the critical pattern bench
 had also run through at ss_cold with both patterns, at sf_cold with the checkerboard and at ff_hot
 with the inverse, with 0 bit errors, the precharge margin within 6 to 23 ps of run C2 and VDDA above
