@@ -3,10 +3,6 @@
 .include ../macro/bailrail.spice
 .include stim/active.inc
 
-* Truncation error allowed at three times ngspice's default, which cuts the run by a third. The
-* first wake after reset stopped at this setting in some runs of the other macro benches.
-.option trtol=21
-
 .param vsup={vdd}
 .param vret=0.55
 .param pat=0
@@ -18,15 +14,36 @@ XDUT CLK RST_N CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12
 .save v(sup) i(vidd) i(viddl) v(vret_src) i(viret)
 .tran 1n {t_stop} 0 20n
 
+* Reset and wake at three times ngspice's default trtol, at which this bench has run since run C3.
+* The first wake after reset stopped at this setting in some runs of the other macro benches.
+.csparam trtol_rails=21
+.csparam v_supply={vsup}
+.csparam v_retention={vret}
+.csparam t_from={t_start}
+.csparam t_to={t_end}
+
+* The run itself is in the .control block of the stimulus, which pauses and resumes it.
+.control
 * Power over four write and read pairs, each write flipping its row, as the source voltage times the
 * average pin current (the 2 ohm drop is left out, under 0.2 %). The controller's VDDL is left out,
 * and a retention pin that sinks current counts as zero.
-.meas tran i_vdd avg i(vidd) from={t_start} to={t_end}
-.meas tran i_vret avg i(viret) from={t_start} to={t_end}
-.meas tran i_vddl avg i(viddl) from={t_start} to={t_end}
-.meas tran p_vdd param='vsup*i_vdd'
-.meas tran p_vret param='vret*i_vret'
-.meas tran p_vddl param='vsup*i_vddl'
-.meas tran p_active_uw param='(p_vdd+max(p_vret,0))*1e6'
-.meas tran p_ctrl_uw param='p_vddl*1e6'
+meas tran i_vdd avg i(vidd) from=$&t_from to=$&t_to
+meas tran i_vret avg i(viret) from=$&t_from to=$&t_to
+meas tran i_vddl avg i(viddl) from=$&t_from to=$&t_to
+let p_vdd = v_supply*i_vdd
+let p_vret = v_retention*i_vret
+let p_vddl = v_supply*i_vddl
+let p_vret_drawn = p_vret
+if p_vret < 0
+  let p_vret_drawn = 0
+end
+let p_active_uw = (p_vdd+p_vret_drawn)*1e6
+let p_ctrl_uw = p_vddl*1e6
+print p_vdd
+print p_vret
+print p_vddl
+print p_active_uw
+print p_ctrl_uw
+quit
+.endc
 .end

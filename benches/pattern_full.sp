@@ -3,10 +3,6 @@
 .include ../macro/bailrail.spice
 .include stim/pattern_full.inc
 
-* Truncation error allowed at three times ngspice's default, which cuts the run by a third. The
-* first wake after reset stopped at this setting in some runs of the other macro benches.
-.option trtol=21
-
 .param vsup={vdd}
 .param vret=0.55
 .param pat=0
@@ -18,21 +14,26 @@ XDUT CLK RST_N CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12
 .save v(xdut.vdda) v(vret) v(clk) v(vdd)
 .tran 1n {t_stop} 0 20n
 
-* retention rail reached before the wake
-.meas tran vdda_end find v(xdut.vdda) at={t_wake-30n}
-.meas tran vret_end find v(vret) at={t_wake-30n}
-.meas tran vdda_hold_mv param='(vdda_end-vret_end)*1000'
+* Reset and wake at three times ngspice's default trtol, at which this bench has run since run C3.
+* The first wake after reset stopped at this setting in some runs of the other macro benches.
+.csparam trtol_rails=21
+.csparam t_hold_end={t_wake-30n}
 
+* The run itself is in the .control block of the stimulus, which pauses and resumes it.
 .control
-* quit ends the batch run here, so the transient is not run a second time
-run
+* retention rail reached before the wake
+meas tran vdda_end find v(xdut.vdda) at=$&t_hold_end
+meas tran vret_end find v(vret) at=$&t_hold_end
+let vdda_hold_mv = (vdda_end-vret_end)*1000
+print vdda_hold_mv
 
 * VDDA above VDD anywhere in the run
-* It is taken here, since a .meas on par() finds no vector once .control runs the analysis.
 let vdda_over = (v(xdut.vdda)-v(vdd))*1000
 meas tran vdda_over_vdd_mv max vdda_over
 
 wrdata waves.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.vdda) v(vret)
+
+* quit ends the batch run here, so the transient is not run a second time
 quit
 .endc
 .end

@@ -152,6 +152,29 @@ VDD within 0.04 mV, 1.46 to 1.66 times faster. The full array at tt gave 0 error
 Run: the sign-off runs C3 (.ci/run of commit a07f52d) and C4 (commit 2a6566a), and ngspice on the
 decks of run C2 (commit 61ac319) with the option line added.
 
+## Looser tolerance between the rail switches
+
+Symptom: with trtol 70 between the rail switches and ngspice's default of 7 through reset, sleep and
+wake, pattern_crit ran about twice as fast (370 s at tt with the checkerboard, against 696 s for the
+deck of run C2 beside it) and passed at tt, and at ss_cold, ff_hot and fs_hot with the inverse
+pattern. At sf_cold with the checkerboard it stopped with "Timestep too small ... node sup" at
+256.3 ns, in the read of row 9, inside a loose stretch. The full array stopped 0.13 ns after going
+back to trtol 21 at 208 ns, 2 ns before the sleep edge. With the switch at 204 ns its run with the
+inverse pattern stopped instead at 3223 ns, on the wake after retention, at the trtol of 21 that the
+bench had always passed there. A reltol of 1e-3 in the loose stretches stopped pattern_crit at tt at
+225.9 ns.
+Cause: not found. As with the stops in the entry above, any change in the step history moves them,
+so a setting can only be judged on the runs that use it.
+Fix: only the full array and the active bench relax between the switches. Each runs at tt alone, so
+every run that the sign-off makes of them was made here. The full array goes back to its own trtol
+in the middle of the retention hold, where nothing moves, so its sleep edge runs at the loose
+setting. Both patterns passed with 0 errors in 570 s each, VDDA above VDD at 22.80 mV against
+22.84 mV before. Active power came out at 190.4 uW against 189.8 uW in run C5. pattern_crit keeps
+the decks of run C2.
+Run: ngspice on the decks written by `signoff sim signoff/bailrail.toml pattern_crit` (tt, ss_cold,
+ff_hot, fs_hot, sf_cold) and `pattern_full --corner tt --at pat=0,1` with the switch back at 208, 204
+and 1210 ns, then `signoff sim` of pattern_full and active at tt on the committed decks.
+
 ## A power measure overflows at the operating point
 
 Symptom: the retention run at fs_hot, 27 C printed "Error: -2.58393e+148, -5.63655e+198 out of range for
