@@ -11,13 +11,16 @@ VIDD vdd vdd_sa 0
 VSUPA supa 0 {vdd}
 RSUPA supa vdda 2
 
-* VDDP through a bench header, so it can float down through 10 Mohm of periphery leakage
+* VDDP through a bench header, pulled to VSS once the header is off, as the headers block does in
+* retention. Left to 10 Mohm of periphery leakage, the header's own off-current held VDDP at 0.11 to
+* 0.25 V at ff and sf, 85 C.
 VPOFF poff_in 0 pwl(0 0 61n 0 61.2n {vdd})
 RPOFF poff_in poff 1k
 XHDR vddp_h poff vdd vdd sg13_lv_pmos w=10u l=0.13u
 VIDP vddp_h vddp 0
 XCDP vddp 0 cparasitic c=20f
 RLKP vddp 0 10meg
+XDP vddp poff 0 0 sg13_lv_nmos w=0.3u l=0.5u
 
 * bitlines, 20 fF each, precharged from VDDA
 XCBL bl 0 cparasitic c=20f
