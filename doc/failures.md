@@ -165,15 +165,30 @@ bench had always passed there. A reltol of 1e-3 in the loose stretches stopped p
 225.9 ns.
 Cause: not found. As with the stops in the entry above, any change in the step history moves them,
 so a setting can only be judged on the runs that use it.
-Fix: only the full array and the active bench relax between the switches. Each runs at tt alone, so
-every run that the sign-off makes of them was made here. The full array goes back to its own trtol
+Fix: only the full array and the active bench relax between the switches. Both run only at tt, so
+each of their sign-off runs was made here first. The full array goes back to its own trtol
 in the middle of the retention hold, where nothing moves, so its sleep edge runs at the loose
 setting. Both patterns passed with 0 errors in 570 s each, VDDA above VDD at 22.80 mV against
 22.84 mV before. Active power came out at 190.4 uW against 189.8 uW in run C5. pattern_crit keeps
-the decks of run C2.
+the decks of run C2. In run C7 the full-array runs took 773 and 755 s and the active run 296 s, on a
+host on which the unchanged critical runs took 15 % longer than in C5 (945, 917 and 409 s there).
 Run: ngspice on the decks written by `signoff sim signoff/bailrail.toml pattern_crit` (tt, ss_cold,
 ff_hot, fs_hot, sf_cold) and `pattern_full --corner tt --at pat=0,1` with the switch back at 208, 204
-and 1210 ns, then `signoff sim` of pattern_full and active at tt on the committed decks.
+and 1210 ns, then `signoff sim` of pattern_full and active at tt on the committed decks, and run C7
+(.ci/run of commit 41ceb68).
+
+## Sense amplifier testbench VDDP held up at the hot crossings
+
+Symptom: at ff and sf, 85 C, the sense amplifier testbench's VDDP stayed at 0.11 to 0.25 V after its
+header switched off, so its check failed before it reached the Q-stage current.
+Cause: the testbench let VDDP float down through 10 Mohm, and its own header (a 10 um PMOS at
+minimum length) leaks more than that at the fast hot corners. The macro pulls VDDP to VSS in
+retention.
+Fix: the testbench has the headers block's clamp device on VDDP, driven with its header's gate. VDDP
+then stays below 0.3 mV at every crossing, and the Q-stage current is checked at each of them
+(doc/crossings.md).
+Run: `BLOCK_CROSSING=... pytest -k senseamp tests/test_blocks.py` at the eleven crossings, at commit
+2a754f8 and again at commit c6903e7.
 
 ## A power measure overflows at the operating point
 
