@@ -59,7 +59,7 @@ proc fail {message} {
 #   mark NAME       a time mark t_NAME at the next cycle's edge, for the bench's windows
 #   ce ROW          CE high with a read of ROW, held through the wake (the master waits for READY)
 #   loose NS        the truncation tolerance is relaxed NS ns after the last edge (see below)
-#   tight NS        and restored to the bench's own NS ns after the last edge
+#   tight NS        the bench's own tolerance returns NS ns after the last edge
 proc program {name} {
     set cycles {}
     switch -- $name {
