@@ -35,8 +35,8 @@ simulates the whole circuit at transistor level in ngspice.
 
 ## Results
 
-Each figure is the worst over the corners and conditions of its row, from run **C8**, `.ci/run` of
-commit b2b76e6 in a fresh clone with an empty HOME. The bitcell and the array are simulated from their
+Each figure is the worst over the corners and conditions of its row, from run **C9**, `.ci/run` of
+commit 9a1291e in a fresh clone with an empty HOME. The bitcell and the array are simulated from their
 extracted layout, and the periphery and controller from their SPICE and synthesised netlists. Tags:
 **extracted** is a bench on the extracted cell alone, **schematic** a macro bench (extracted array
 and cells, schematic periphery, which signoff calls schematic), **model** the real-number model, and
@@ -76,14 +76,14 @@ Rows of our own, run with the specification's in the same sign-off:
 The three planted faults of `signoff/bailrail.toml` (write data swapped in the write driver, caught
 by read access; the dummy rows' wordlines drawn to VDDA, caught by the model's leakage row; the input
 latches opening under an open row, caught by the controller bench) and the drawn one of
-`signoff/array.toml` (a wordline drawn into the dummy column, caught by LVS) are each caught in C8.
-Both configurations end in SIGNOFF PASS in C8. `signoff/pending` still lists what lies outside
+`signoff/array.toml` (a wordline drawn into the dummy column, caught by LVS) are each caught in C9.
+Both configurations end in SIGNOFF PASS in C9. `signoff/pending` still lists what lies outside
 signoff's checks and is open: the misses that `make crossings` found outside CI (doc/crossings.md)
 and the CI time budget (below).
 
 ![Full array at tt: writes, the sleep edge with VDDA falling to VRET, and the wake with every row read back](doc/plots/pattern_full.png)
 
-The plot is the full array at tt with the checkerboard (run C8, pattern_full, pat = 0), drawn by
+The plot is the full array at tt with the checkerboard (run C9, pattern_full, pat = 0), drawn by
 `benches/plot_waves.py`. Q0 to Q3 are offset by 1.4 V each. The drawn array is below, at the corner
 of the dummy ring (doc/array_layout.md).
 
@@ -118,7 +118,7 @@ targets below set up their own Python venv with pytest and matplotlib.
 
 The main job writes a checkerboard into the full array at typical, sends the macro into retention
 with the clock stopped, wakes it and reads every bit. It prints the bit errors and writes
-`build/main/pattern_full.png`. It takes about 11 minutes on one core:
+`build/main/pattern_full.png`. It takes about 10 minutes on one core:
 
     make main
 
@@ -203,17 +203,17 @@ gates each) are still driven from the controller.
 
 ## Wall time
 
-`doc/walltime.md` tabulates the wall time of every bench and corner of run C8, written by
-`doc/walltime.tcl`. The whole CI run took 35 minutes on 8 cores, of which 31.9 minutes were `signoff
-run` on the macro and 21 s on the array. The simulations sum to 216 minutes of one core, over the aim
-of 30 minutes and 150 core-minutes. Note that the host's speed varies between runs: run C7, of the
-same benches, took 235 core-minutes, and its critical pattern runs 12 % longer than in C8.
+`doc/walltime.md` tabulates the wall time of every bench and corner of run C9, written by
+`doc/walltime.tcl`. The whole CI run took 33 minutes on 8 cores, of which 30.3 minutes were `signoff
+run` on the macro and 20 s on the array. The simulations sum to 198 minutes of one core, over the aim
+of 30 minutes and 150 core-minutes. Note that the host's speed varies between runs: runs C7 and C8,
+of the same benches, took 235 and 216 core-minutes.
 
-The ten critical pattern runs (11 to 13 minutes each, 121 minutes together) take most of the core
+The ten critical pattern runs (10 to 12 minutes each, 109 minutes together) take most of the core
 time, and they still run at ngspice's default truncation tolerance, because every looser setting that
 we tried stopped one of them (doc/failures.md). With the retention, access and macro_write runs,
-which also stopped at looser settings, they took 167 core-minutes in C8, so the budget is out of reach
+which also stopped at looser settings, they took 152 core-minutes in C9, so the budget is out of reach
 with this solver. The full-array pattern runs and the active bench take ten times that tolerance
-between the rail switches and three times it at reset and wake (about 11 and 5 minutes each), and the
+between the rail switches and three times it at reset and wake (about 10 and 5 minutes each), and the
 wake bench three times it throughout (about 3 to 4 minutes). The budget is listed in
 `signoff/pending` as not met after three attempts.

@@ -172,11 +172,11 @@ setting. Both patterns passed with 0 errors in 570 s each, VDDA above VDD at 22.
 22.84 mV before. Active power came out at 190.4 uW against 189.8 uW in run C5. pattern_crit keeps
 the decks of run C2. In run C7 the full-array runs took 773 and 755 s and the active run 296 s, on a
 host on which the unchanged critical runs took 15 % longer than in C5 (945, 917 and 409 s there).
-In run C8 they took 667, 673 and 275 s, with the critical runs 3 % longer than in C5.
+In runs C8 and C9 they took 667, 673 and 275 s, and 621, 606 and 271 s.
 Run: ngspice on the decks written by `signoff sim signoff/bailrail.toml pattern_crit` (tt, ss_cold,
 ff_hot, fs_hot, sf_cold) and `pattern_full --corner tt --at pat=0,1` with the switch back at 208, 204
 and 1210 ns, then `signoff sim` of pattern_full and active at tt on the committed decks, and runs C7
-and C8 (.ci/run of commits 41ceb68 and b2b76e6).
+to C9 (.ci/run of commits 41ceb68, b2b76e6 and 9a1291e).
 
 ## Sense amplifier testbench VDDP held up at the hot crossings
 
