@@ -62,6 +62,12 @@ def load(path, top_name):
         top = tops[0]
     if top.bbox().empty():
         raise LayoutError(f"cell {top.name} in {path} is empty")
+
+    # A layout on other layer numbers would pass every rule with nothing measured.
+    measured = [ACTIV, NWELL] + [rule[1] for rule in WIDE_RULES]
+    if all(region(layout, top, layer).is_empty() for layer in measured):
+        names = ", ".join(f"{layer}/{datatype}" for layer, datatype in dict.fromkeys(measured))
+        raise LayoutError(f"cell {top.name} in {path} has no shape on any layer the check measures ({names})")
     return layout, top
 
 
@@ -149,11 +155,21 @@ def check_wide(layout, top, rule):
     projection = int(round(run / layout.dbu)) + 1
     options = (False, db.Region.Euclidian, None, projection, None, True, db.Region.NoOppositeFilter,
                db.Region.NoRectFilter, False, db.Region.IgnoreProperties, db.Region.NeverIncludeZeroDistance)
-    # Two wide lines facing each other are both cut out of the narrow remainder, so their space is
-    # checked on the wide part alone.
-    pairs = list(wide.separation_check(metal - wide, reach_dbu, *options).each())
-    pairs += list(wide.space_check(reach_dbu, *options).each())
-    figures = sorted((pair.distance(), box_text(layout, pair.bbox())) for pair in pairs)
+
+    # Each wide part is measured against every other shape whole. A neighbour cut into its wide
+    # and narrow pieces would split the facing edge at the step, and each piece alone can fall
+    # short of the run.
+    found = set()
+    for shape in metal.interacting(wide).each():
+        own = db.Region(shape)
+        window = db.Region(shape.bbox().enlarged(reach_dbu, reach_dbu))
+        others = (metal & window) - own
+        for pair in (wide & own).separation_check(others, reach_dbu, *options).each():
+            found.add((pair.distance(), box_text(layout, pair.bbox())))
+    # two wide parts of one shape facing each other across a notch
+    for pair in wide.space_check(reach_dbu, *options).each():
+        found.add((pair.distance(), box_text(layout, pair.bbox())))
+    figures = sorted(found)
     if not figures:
         return (f"{name:7} no space under {space + 1.0:g} um beside {label} wider than {width:g} um "
                 f"over a run above {run:g} um"), []

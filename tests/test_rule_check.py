@@ -68,6 +68,14 @@ def test_metal1_wide_spacing_is_caught():
     assert worst["M1.e"] == pytest.approx(0.20, abs=0.001)
 
 
+def test_neighbour_whose_width_steps_along_the_run_is_caught():
+    # the kit's deck reports M1.e here: the run faces the whole neighbour, not one of its pieces
+    code, worst, violations, _ = check("metal1_step")
+    assert code == 1
+    assert violations == ["M1.e"]
+    assert worst["M1.e"] == pytest.approx(0.20, abs=0.001)
+
+
 def test_two_wide_lines_facing_each_other_are_caught():
     code, worst, violations, _ = check("metal5_pair")
     assert code == 1
@@ -119,6 +127,12 @@ def test_garbled_layout_fails():
     code, _, _, output = check("garbled")
     assert code == 2
     assert "cannot read" in output
+
+
+def test_layout_without_any_measured_layer_fails():
+    code, _, _, output = check("no_layers")
+    assert code == 2
+    assert "no shape on any layer the check measures" in output
 
 
 def test_empty_layout_fails(tmp_path):
