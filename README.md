@@ -187,6 +187,18 @@ retention power and is left out of active power. The line drivers of WLEN, PRE_N
 sit on VDDP and VDDA, so active power counts their drive. AL, DL, DLN, RTOG and RTOGN (one or two
 gates each) are still driven from the controller.
 
+## Stability and start-up
+
+The macro has no feedback amplifier and no self-biased block, so no loop needs a stability analysis
+and no bias point needs a start-up circuit. The StrongARM sense amplifiers are clocked latches that
+precharge resets in every cycle, the header drivers and their break-before-make interlock are static
+logic gates, and the retention rail is a pin driven from outside. The circuits that do hold state by
+positive feedback (the bitcells, the amplifiers' output latches, the controller's latches and flops)
+are bistable by design, and what they power up into is set by the reset. The macro's own start-up
+from its supplies is the power-up bench (`benches/power_up.sp`), which ramps VDD and VRET in both
+orders at ff_hot with RST_N low and checks that every node lands in the reset state (the power-up
+rows in the table above).
+
 ## Tree
 
 | Folder | Contents |

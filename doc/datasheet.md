@@ -147,6 +147,11 @@ With VRET first, about 28 uA flows from VRET through HR and HA into the unpowere
 passes about 0.45 V (power-up notes, doc/power_up.md). That is why the order above puts VDD first.
 Power-down was not simulated, and the rule for it follows from the same path.
 
+The macro contains no feedback amplifier and no self-biased block. The sense amplifiers are clocked
+latches reset by precharge in every cycle, the header drivers are static logic and VRET comes from
+outside, so there is no loop whose stability must be shown and no bias that needs a start-up circuit.
+The power-up bench above is the macro's own start-up from its supplies.
+
 ## Retention rail
 
 VRET is the array's supply in retention and comes from outside the macro, which has no regulator of
