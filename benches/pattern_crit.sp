@@ -22,6 +22,12 @@ XDUT CLK RST_N CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12
 * VDDA above VDD anywhere in the run
 .meas tran vdda_over_vdd_mv max par('(v(xdut.vdda)-v(vdd))*1000')
 
+* Q hold after the sleep edge: Q holds row 15's word, eight ones, until ISO pulls it low. The sum
+* over the bits, in units of VDD, crosses 7.9 no later than the first bit falls by a tenth.
+.meas tran t_sleep_edge when v(clk)='vsup/2' rise=1 td={t_sleep-1n}
+.meas tran t_q_leaves when par('(v(q0)+v(q1)+v(q2)+v(q3)+v(q4)+v(q5)+v(q6)+v(q7)+v(q8)+v(q9)+v(q10)+v(q11)+v(q12)+v(q13)+v(q14)+v(q15))/v(vdd)')=7.9 fall=1 td={t_sleep-1n}
+.meas tran q_hold_sleep_ns param='(t_q_leaves-t_sleep_edge)*1e9'
+
 * precharge margin at column 15 on the read of row 15: amplifier resolved (one buffered output up)
 * to PRE_N falling
 .meas tran t_resolve when par('v(xdut.xsa15.setl)+v(xdut.xsa15.setr)')='vsup/2' rise=1 td={t_last+4n}

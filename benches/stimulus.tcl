@@ -80,7 +80,9 @@ proc program {name} {
                 # a write followed by a read of the next row, which holds the opposite word
                 lappend cycles {write 8 P} {read 9 pre}
             }
-            lappend cycles idle {mark sleep} sleep
+            # The critical program reads row 15 into the sleep edge, so Q holds eight ones there
+            # at either pattern and the bench measures how long Q holds after that edge.
+            lappend cycles [expr {$name eq "pattern_crit" ? "read 15 pre" : "idle"}] {mark sleep} sleep
             # back to the bench's own tolerance in the quiet middle of the hold, well before the wake
             if {$relaxed} { lappend cycles {tight 1000} }
             lappend cycles {stop 3000} wake idle {mark wake}
