@@ -51,7 +51,7 @@ proc fail {message} {
 #   idle            nothing requested
 #   write ROW FORM  FORM is P (the pattern) or N (its inverse)
 #   read ROW        sampled at the end of its cycle, and again at the end of the next one, which
-#                   must not change Q unless it is a read
+#                   must not change Q unless it is a read, a sleep or a reset
 #   sleep           SLEEP high, CE low
 #   wake ?ROW?      SLEEP falls 1 ns after the preceding edge, with a read of ROW already requested
 #   stop NS         the clock holds its level after this edge (high, or low with "stop NS low");
@@ -247,8 +247,9 @@ proc write_program {name} {
         lappend clock [list [expr {$edge - $clock_edge / 2}] 0] [list [expr {$edge + $clock_edge / 2}] $high]
         lappend clock [list [expr {$edge + 5.0 - $clock_edge / 2}] $high] [list [expr {$edge + 5.0 + $clock_edge / 2}] 0]
 
-        # Q of the last read must still hold at the end of a cycle that is not a read
-        if {$pending_read ne "" && $op ne "read"} {
+        # Q of the last read must still hold at the end of a cycle that is not a read. A sleep or
+        # reset edge pulls Q low instead, which the bench measures as Q's hold time.
+        if {$pending_read ne "" && $op ni {read sleep reset}} {
             lassign $pending_read row form
             lappend samples [list $index hold $row $form [expr {$edge + $sample_at}]]
             incr index
