@@ -8,9 +8,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all generated check-generated test main signoff clean layout rules wire-loads layout-plot drv-fit drv-sizing crossings sense-margin
+.PHONY: all generated check-generated test main signoff clean layout crit rules wire-loads layout-plot drv-fit drv-sizing crossings sense-margin
 
-all: ctrl generated layout
+all: ctrl generated layout crit
 
 include flow/Makefile.ctrl
 
@@ -23,10 +23,15 @@ generated:
 check-generated: generated
 	git diff --exit-code -- cells/array.spice macro benches/stim
 
-# bitcell and array drawn in Magic, and the array's schematic for LVS (no estimated wire loads)
+# bitcell and array drawn in Magic, and the array's schematic for LVS
 layout:
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/array.tcl
-	tclsh cells/array.tcl -bare build/layout/array.spice
+	tclsh cells/array.tcl build/layout/array.spice
+
+# the critical section, written from the extracted array
+crit: layout
+	signoff extract signoff/array.toml array
+	tclsh cells/crit_section.tcl build/extracted/array.spice build/crit/array_crit.spice BL15 BLB15 WL15 VDDA BL0
 
 # our own measurement of LU.b and the wide-metal spacing rules on the drawn array
 rules: layout

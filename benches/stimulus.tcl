@@ -9,6 +9,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. cells loads.tcl]
+source [file join $here .. cells crit_section.tcl]
 
 # timing, ns
 set period 10.0
@@ -30,15 +31,12 @@ proc bit_expression {base supply} {
 }
 
 proc real_cell {netlist row bit} {
-    return [expr {$netlist eq "full" || $row == 15 || $bit == 15}]
+    return [expr {$netlist eq "full" || [crit::keeps_cell $row $bit]}]
 }
 
-# The full macro runs on the extracted array, which is flat: cell x0_1's Q is x0_1_q there.
-proc cell_node {netlist row bit node} {
-    if {$netlist eq "full"} {
-        return "xdut.xarr.x${row}_${bit}_$node"
-    }
-    return "xdut.x${row}_$bit.$node"
+# Both tops run on the extracted array, which is flat: cell x0_1's Q is x0_1_q there.
+proc cell_node {row bit node} {
+    return "xdut.xarr.x${row}_${bit}_$node"
 }
 
 proc fail {message} {
@@ -282,7 +280,7 @@ proc write_program {name} {
         for {set bit 0} {$bit < 16} {incr bit} {
             if {![real_cell $netlist $row $bit]} { continue }
             set base [base_bit N $row $bit]
-            lappend lines ".ic v([cell_node $netlist $row $bit q])=[bit_expression $base vret] v([cell_node $netlist $row $bit qb])=[bit_expression [expr {1 - $base}] vret]"
+            lappend lines ".ic v([cell_node $row $bit q])=[bit_expression $base vret] v([cell_node $row $bit qb])=[bit_expression [expr {1 - $base}] vret]"
         }
     }
     # the switched rails start discharged, as the macro is held in reset

@@ -1,25 +1,15 @@
-# Array loads of the critical netlist, which keeps row 15 and column 15 as cells
+# Estimated loads of the periphery and the dummy ring's names
 #
-# The wire figures are from the extracted array (`make wire-loads`: BL0 14.76 fF, BLB0 14.57 fF, WL0
-# 20.06 fF, VDDA 279.3 fF), typed in here and to be taken again whenever the cell is redrawn. The
-# per-cell loads are the access devices' gate and drain capacitance at the cell's sizes, which the
-# extraction leaves to the device models. The periphery's column lines are still estimated, from the
-# drawn pitch of 4.28 um and 0.2 fF/um for a minimum wire with its neighbours.
+# The periphery's column control lines (PRE_N, WDEN, SAE and SAER) are not drawn yet, so their wire is
+# estimated from the array's drawn pitch of 4.28 um and 0.2 fF/um for a minimum wire with its
+# neighbours. The array's own loads come from its extraction (cells/crit_section.tcl).
 
 namespace eval loads {
     variable pitch_x_um 4.28
     variable wire_ff_per_um 0.2
 
-    variable bl_wire_ff 14.76
-    variable wl_wire_ff 20.06
-    variable vdda_wire_ff 279.3
-
-    # periphery control lines across 16 columns (PRE_N, WDEN, SAE)
+    # periphery control lines across 16 columns
     variable column_line_ff [expr {16 * $pitch_x_um * $wire_ff_per_um}]
-
-    # one cell as seen from its bitline (access drain) and its wordline (two access gates)
-    variable cell_bl_ff 0.3
-    variable cell_wl_ff 1.0
 }
 
 proc loads::ff {value} {

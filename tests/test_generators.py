@@ -36,13 +36,17 @@ def test_committed_array_matches_its_generator(tmp_path):
     assert output.read_text() == (ROOT / "cells" / "array.spice").read_text()
 
 
-def test_critical_top_has_row_and_column_15():
-    cells = instances(ROOT / "macro" / "bailrail_crit.spice", "bitcell")
-    assert len(cells) == 31
-    for name, bl, blb, wl, *_ in cells:
-        row, column = name[1:].split("_")
-        assert row == "15" or column == "15"
-        assert (bl, wl) == (f"BL{column}", f"WL{row}")
+def test_critical_top_takes_the_extracted_section():
+    top = ROOT / "macro" / "bailrail_crit.spice"
+    text = top.read_text()
+    assert ".include ../build/crit/array_crit.spice" in text.splitlines()
+    arrays = instances(top, "array_crit")
+    assert len(arrays) == 1
+    assert arrays[0][1:-1] == [f"BL{i}" for i in range(16)] + [f"BLB{i}" for i in range(16)] + \
+        [f"WL{i}" for i in range(16)] + ["VDDA", "VSS"]
+    # no typed load on an array line
+    assert not instances(top, "bitcell")
+    assert not re.search(r"^X\S+ (BLB?|WL)\d+ VSS cparasitic|^X\S+ VDDA VSS cparasitic", text, re.MULTILINE)
 
 
 def test_stimulus_samples_only_real_cells():
