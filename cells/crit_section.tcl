@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Writes the critical section (array_crit) from the extracted array
 
+source [file join [file dirname [file normalize [info script]]] loads.tcl]
+
 namespace eval crit {
     # Kept cells: {row R}, {column C} or {cell ID}. Rows are 0 to 15 and the dummy rows dt and db,
     # columns 0 to 15 and the dummy columns dl and dr, and an ID is a cell's extracted name without
@@ -35,22 +37,6 @@ proc crit::keeps_cell {row column {keep ""}} {
 proc crit::cell_of {net} {
     if {[regexp {^x([a-z0-9]+_[a-z0-9]+)_(q|qb)$} $net -> cell]} {
         return $cell
-    }
-    return ""
-}
-
-proc crit::farads {text} {
-    set lower [string tolower $text]
-    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $lower -> number suffix]} {
-        return ""
-    }
-    if {$suffix eq ""} {
-        return $number
-    }
-    foreach {unit scale} {meg 1e6 a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 g 1e9 t 1e12} {
-        if {[string match $unit* $suffix]} {
-            return [expr {$number * $scale}]
-        }
     }
     return ""
 }
@@ -160,7 +146,7 @@ proc crit::parse_capacitor {where fields line} {
         fail "$where: capacitor is not NAME NET NET VALUE: $line"
     }
     lassign $fields name plus minus value
-    if {[farads $value] eq ""} {
+    if {[loads::farads $value] eq ""} {
         fail "$where: capacitor with an unreadable value: $line"
     }
     return [list $name $plus $minus $value $line]
@@ -324,7 +310,7 @@ proc crit::write_section {extracted output keep nets} {
         lappend capacitor_lines "$name $plus $minus $value"
         foreach net $nets {
             if {$net in $ends} {
-                set total($net) [expr {$total($net) + [farads $value]}]
+                set total($net) [expr {$total($net) + [loads::farads $value]}]
             }
         }
     }

@@ -16,6 +16,23 @@ proc loads::ff {value} {
     return [format %.2ff $value]
 }
 
+# SPICE number with an optional scale suffix, in farads, or "" when it can't be read
+proc loads::farads {text} {
+    set lower [string tolower $text]
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $lower -> number suffix]} {
+        return ""
+    }
+    if {$suffix eq ""} {
+        return $number
+    }
+    foreach {unit scale} {meg 1e6 a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 g 1e9 t 1e12} {
+        if {[string match $unit* $suffix]} {
+            return [expr {$number * $scale}]
+        }
+    }
+    return ""
+}
+
 # The dummy ring, as {name bitline bitline_bar}. The dummy rows sit on the real bitlines, the dummy
 # columns on their own pair held at VDDA. Row -1 is tagged B.
 proc loads::ring_cells {} {

@@ -1,26 +1,11 @@
 #!/usr/bin/env tclsh
 # Wire capacitance of nets in an extracted netlist: every capacitor on the net, to ground or to another net
 
+source [file join [file dirname [file normalize [info script]]] .. cells loads.tcl]
+
 proc fail {message} {
     puts stderr "wire_loads: $message"
     exit 2
-}
-
-# SPICE number with an optional scale suffix, in farads
-proc farads {text} {
-    set lower [string tolower $text]
-    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $lower -> number suffix]} {
-        return ""
-    }
-    if {$suffix eq ""} {
-        return $number
-    }
-    foreach {unit scale} {meg 1e6 a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 g 1e9 t 1e12} {
-        if {[string match $unit* $suffix]} {
-            return [expr {$number * $scale}]
-        }
-    }
-    return ""
 }
 
 if {$argc < 2} {
@@ -55,7 +40,7 @@ foreach line [split $text \n] {
     }
     lassign $fields name plus minus value
     regsub -nocase {^c=} $value "" value
-    set value [farads $value]
+    set value [loads::farads $value]
     if {$value eq ""} {
         fail "capacitor with an unreadable value: $line"
     }
