@@ -191,7 +191,7 @@ gates each) are still driven from the controller.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one block a file; `array.spice` is written by `array.tcl`, the loads of the critical netlist are in `loads.tcl` |
+| `cells/` | one block a file; `array.spice` is written by `array.tcl`, and `crit_section.tcl` writes the critical netlist's array from the extracted one |
 | `layout/` | the Magic scripts of the bitcell and the array, our own rule check, the wire-load reader and the layout plot |
 | `macro/` | the two tops, written by `tops.tcl` |
 | `rtl/`, `flow/` | the controller (gated and always-on parts, and a wrapper for the flow), its synthesis, SPICE writer and OpenROAD flow |

@@ -3,8 +3,7 @@
 The array is drawn by `layout/array.tcl`, a Magic script that places the kit's own `sg13_lv_nmos` and
 `sg13_lv_pmos` generators and wires them under the ordinary SG13G2 logic rules. `make layout` writes
 `build/layout/bitcell.gds` and `build/layout/array.gds` (with their `.mag` views), together with
-`build/layout/array.spice`, the array's schematic without its estimated wire loads, which LVS uses. Nothing
-under `build/` is committed.
+`build/layout/array.spice`, the array's schematic, which LVS uses. Nothing under `build/` is committed.
 
 ![Lower left corner of the array](plots/array_layout.png)
 
@@ -85,7 +84,7 @@ The whole run took 22 s. `signoff extract signoff/array.toml array` alone takes 
 
 The wire figures are the sum of every extracted capacitor on the net (`make wire-loads`, which runs
 `layout/wire_loads.tcl` on the extraction of commit 57e98fe). The totals also hold the devices and come
-from the bench at tt. The estimates are those of `cells/loads.tcl`.
+from the bench at tt. The estimates are those that `cells/loads.tcl` held at that commit.
 
 | Net | Estimated wire | Extracted wire | Estimated total | Extracted total |
 |---|---|---|---|---|
@@ -98,9 +97,84 @@ cell is 4.28 x 3.00 um and the bitline runs beside its shield, so the bitline an
 twice the estimate. The per-cell device loads are smaller than estimated (0.20 fF on a bitline, 0.42 fF on
 a wordline), so the wordline total ends up close.
 
-Once `signoff/bailrail.toml` lists the array with its layout, the full macro runs on this extraction and the
-estimated wire loads of `cells/array.spice` no longer take part. The critical-row netlist still takes its
-loads from `cells/loads.tcl`, whose wire figures should then come from this table.
+Since `signoff/bailrail.toml` lists the array with its layout, the full macro runs on this extraction. The
+critical section below is written from it as well, so no array load is typed in anywhere.
+
+## Critical section
+
+Most macro benches (access and macro_write, pattern_crit, wake, power_up and sae_split) follow one row and
+one column, so they run on `macro/bailrail_crit.spice`, whose array is the subcircuit `array_crit`. It has
+the ports of `array` and is written by `make all` into `build/crit/array_crit.spice`: the drawn array is
+extracted (`signoff extract signoff/array.toml array`) and `cells/crit_section.tcl` is run on
+`build/extracted/array.spice`. The section is extraction output, so it is never committed and always
+follows the current layout.
+
+The script places every extracted device in the cell whose storage nodes it touches (x15_3_q and x15_3_qb
+belong to cell 15_3, xdl_b_q to the dummy cell DL_B) and gives it its role there: access device, pull-down
+or pull-up. A device it can't place, or a cell without exactly two of each, stops the script. Then:
+
+- a kept cell keeps its six devices exactly as extracted;
+- every other cell, the dummy ring included, is lumped: its pull-downs and pull-ups are removed, both storage
+  nodes are tied to VSS, and its two access devices stay as extracted;
+- every extracted capacitor stays, with the lumped storage nodes renamed to VSS, and a capacitor left with
+  both ends on one net is dropped.
+
+The kept cells are a list at the top of the script, `{row 15} {column 15}` by default (31 cells). An entry
+is a row (0 to 15, or dt and db for the dummy rows), a column (0 to 15, or dl and dr) or one cell by its
+extracted name (`{cell dl_b}`), so the replica row and column can be added to it. `benches/stimulus.tcl`
+reads the same list for the `.ic` lines of the kept cells (`xdut.xarr.x15_3_q`) and the bits it checks.
+
+We lump this way because every line then sees each access device's own gate, junction and overlap load,
+and its leakage from the device models at each corner, with nothing typed in. With both storage nodes at
+VSS, each access device leaks onto its line as a cell holding the opposite data would, on both lines of the
+pair, and a lumped cell never fights a write. Note that a read or a write of a lumped row discharges both
+lines of every lumped column through the open access devices. No bench checks those bits, and precharge
+restores the lines before the next cycle.
+
+Capacitors between VDDA and VSS are kept, although both nets are supplies. VDDA is switched by the headers
+between VDD and VRET, and the wake, the charge returned into VRET and VDDA's overshoot above VDD all move
+its charge, so its 76.6 fF straight to VSS and the lumped storage nodes' capacitance to VDDA stay, as in the
+full array. What the section leaves out are the removed inverters' own junctions and leakage on VDDA (586
+pull-ups of 293 cells). The retention, active and full pattern benches run on the whole extracted array and
+hold them.
+
+The table gives the capacitance of each line as the sum of every capacitor on the net, and the devices'
+loads come from the models on top of it. The section's figures are from run H1-1 (`make all` at commit c0701b9, the script's own summary,
+extracted). The old critical top, at commit c72a471, carried the typed loads of `cells/loads.tcl` plus
+the capacitors of each extracted bitcell it placed, so the wire of the real cells was counted twice.
+
+| Net | Old critical top (typed and bitcells) | Critical section (extracted) | Devices on the net in the section |
+|---|---|---|---|
+| BL15 | 22.36 fF | 14.76 fF | 18 access devices, 16 kept |
+| BLB15 | 22.36 fF | 14.42 fF | 18 access devices, 16 kept |
+| WL15 | 36.21 fF | 20.06 fF | 32 access gates, all kept |
+| VDDA | 303.72 fF | 279.31 fF | 62 pull-ups kept, 72 dummy-column access devices |
+| BL0 (lumped column) | 20.30 fF | 14.76 fF | 18 access devices, 1 kept |
+
+The section's figures equal the whole extracted array's, because no capacitor on a line is lost, only
+renamed. The old BL0 held 5.1 fF of typed device load (0.3 fF a cell), which the models now supply.
+
+The benches on both tops at tt (1.08 V, -20 and 85 C for access, 1.2 V and 27 C for pattern_crit with
+pat = 0) and ss_cold (1.08 V, -20 and 85 C). Old is commit c72a471 (runs H1-2 to H1-4), new is commit
+4a7485d or c0701b9, which write the same section (runs H1-5 to H1-7). Each ran beside one other ngspice run
+of ours on a shared host, so the wall times are a guide only.
+
+| Bench and corner | Figure | Old | New |
+|---|---|---|---|
+| access, tt | t_access_ns, -20 and 85 C | 6.461 and 6.471 | 6.459 and 6.470 |
+| access, tt | precharge_margin_ns, -20 and 85 C | 0.977 and 0.979 | 0.980 and 0.981 |
+| access, tt | bit_errors | 0 | 0 |
+| access, tt | ngspice elapsed, -20 and 85 C | 98 and 89 s | 128 and 121 s |
+| access, ss_cold | t_access_ns, -20 and 85 C | 6.844 and 6.858 | 6.842 and 6.857 |
+| access, ss_cold | precharge_margin_ns, -20 and 85 C | 1.225 and 1.229 | 1.228 and 1.232 |
+| access, ss_cold | ngspice elapsed, -20 and 85 C | 98 and 95 s | 123 and 111 s |
+| pattern_crit, tt | bit_errors (of 31) | 0 | 0 |
+| pattern_crit, tt | precharge_margin_ns | 0.741 | 0.743 |
+| pattern_crit, tt | vdda_over_vdd_mv | 26.07 | 27.23 |
+| pattern_crit, tt | ngspice elapsed | 514 s | 662 s |
+
+The section costs about a quarter to a third more run time, which is its 586 lumped access devices, and
+the figures of the critical row and column move by under 4 ps.
 
 ## Own rule checks
 
