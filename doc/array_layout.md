@@ -134,13 +134,13 @@ restores the lines before the next cycle.
 Capacitors between VDDA and VSS are kept, although both nets are supplies. VDDA is switched by the headers
 between VDD and VRET, and the wake, the charge returned into VRET and VDDA's overshoot above VDD all move
 its charge, so its 76.6 fF straight to VSS and the lumped storage nodes' capacitance to VDDA stay, as in the
-full array. What the section leaves out are the removed inverters' own junctions and leakage on VDDA (586
-pull-ups of 293 cells). The retention, active and full pattern benches run on the whole extracted array and
+full array. What the section leaves out are the removed inverters' own junctions and leakage on VDDA (the 586
+pull-ups and 586 pull-downs of 293 cells). The retention, active and full pattern benches run on the whole extracted array and
 hold them.
 
 The table gives the capacitance of each line as the sum of every capacitor on the net, and the devices'
-loads come from the models on top of it. The section's figures are from run H1-1 (`make all` at commit c0701b9, the script's own summary,
-extracted). The old critical top, at commit c72a471, carried the typed loads of `cells/loads.tcl` plus
+loads come from the models on top of it. The section's figures are from run H1-1 (`make all` at commit
+c0701b9, the script's own summary, extracted). The old critical top, at commit c72a471, carried the typed loads of `cells/loads.tcl` plus
 the capacitors of each extracted bitcell it placed, so the wire of the real cells was counted twice.
 
 | Net | Old critical top (typed and bitcells) | Critical section (extracted) | Devices on the net in the section |
@@ -155,9 +155,10 @@ The section's figures equal the whole extracted array's, because no capacitor on
 renamed. The old BL0 held 5.1 fF of typed device load (0.3 fF a cell), which the models now supply.
 
 The benches on both tops at tt (1.08 V, -20 and 85 C for access, 1.2 V and 27 C for pattern_crit with
-pat = 0) and ss_cold (1.08 V, -20 and 85 C). Old is commit c72a471 (runs H1-2 to H1-4), new is commit
-4a7485d or c0701b9, which write the same section (runs H1-5 to H1-7). Each ran beside one other ngspice run
-of ours on a shared host, so the wall times are a guide only.
+pat = 0), ss_cold (1.08 V, -20 and 85 C) and, for sae_split, ss_cold and ff_hot at their own conditions.
+Old is commit c72a471 (runs H1-2 to H1-4 and H1-9), new is commit 4a7485d or c0701b9, which write the
+same section (runs H1-5 to H1-7 and H1-10). Each ran beside one other ngspice run of ours on a shared
+host, so the wall times are a guide only.
 
 | Bench and corner | Figure | Old | New |
 |---|---|---|---|
@@ -172,9 +173,14 @@ of ours on a shared host, so the wall times are a guide only.
 | pattern_crit, tt | precharge_margin_ns | 0.741 | 0.743 |
 | pattern_crit, tt | vdda_over_vdd_mv | 26.07 | 27.23 |
 | pattern_crit, tt | ngspice elapsed | 514 s | 662 s |
+| sae_split, ss_cold and ff_hot | split_mv | 1094.3 and 1300.3 | 1091.2 and 1279.0 |
 
 The section costs about a quarter to a third more run time, which is its 586 lumped access devices, and
-the figures of the critical row and column move by under 4 ps.
+the timing of the critical row and column moves by under 4 ps. The split at ff_hot is 21 mV smaller. The
+lumped cells now leak onto both lines of a pair where the old loads leaked nothing, but the share of this
+in the change was not measured. The wake bench on the section
+at ss_cold (run H1-8, commit 1483045) gives a wake time of 35.58 ns at -20 C and 35.57 ns at 85 C and no
+bit wrong of 31, and was not run on the old top in this session.
 
 ## Own rule checks
 
