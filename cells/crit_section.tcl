@@ -19,11 +19,8 @@ proc crit::fail {message} {
 }
 
 # true when the kept list holds memory cell (row, column)
-proc crit::keeps_cell {row column {keep ""}} {
-    if {$keep eq ""} {
-        set keep $crit::keep
-    }
-    foreach entry $keep {
+proc crit::keeps_cell {row column} {
+    foreach entry $crit::keep {
         lassign $entry kind which
         if {($kind eq "row" && $which eq $row) || ($kind eq "column" && $which eq $column)
                 || ($kind eq "cell" && $which eq "${row}_$column")} {
@@ -206,9 +203,7 @@ proc crit::kept_cells {keep ports present} {
         set wanted {}
         switch -- $kind {
             row {
-                if {$which in {dt db}} {
-                    set wanted [lmap column $columns {string cat $which _ $column}]
-                } elseif {[string is integer -strict $which]} {
+                if {$which in {dt db} || [string is integer -strict $which]} {
                     set wanted [lmap column $columns {string cat $which _ $column}]
                 } else {
                     fail "kept row '$which' is neither a number nor dt or db"
