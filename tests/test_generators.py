@@ -63,10 +63,11 @@ def sample_kinds(name):
 
 
 def test_access_sequences_run_on_the_critical_netlist():
-    # reads of rows 0 and 1 each followed by a write, and write 8 then read 9, on column 15's cells
+    # reads of rows 0 and 1 each followed by a write, and write 8 then read 9, on column 15's
+    # cells, then all of row 15 read into the sleep edge, whose Q takes no hold sample
     crit = sample_kinds("pattern_crit")
-    assert crit.count("pre") == 3
-    assert crit.count("hold") == 3 + 16
+    assert crit.count("pre") == 3 + 16
+    assert crit.count("hold") == 2 + 16
     full = sample_kinds("pattern_full")
     assert "pre" not in full
     assert full.count("hold") == 16
