@@ -50,28 +50,83 @@ set_output_delay -clock clk -clock_fall -max 1.0 [get_ports {SAE SAER}]
 set_output_delay -clock clk -min 0.0 [get_ports {WLEN WDEN SAE SAER}]
 
 # clock gating checks
-# Only the gates that make WLEN, WDEN, SAE and SAER keep their inferred checks. The timer infers
-# others that the sequence rules out: AWAKE moves only at edges where no cycle is taken, so the
-# isolation gates' clocks are low then, and WLR and DONE are meant to move the latch enables and
-# PRE_N inside the low phase. A gate is found from its net, behind any buffer the flow adds.
-proc clock_gate_of {net} {
-    set pin [get_pins -of_objects [get_nets $net] -filter "direction == output"]
-    set instance [$pin instance]
-    while {[[$instance liberty_cell] is_buffer]} {
-        set input [get_pins -of_objects $instance -filter "direction == input"]
-        set pin [get_pins -of_objects [get_nets -of_objects $input] -filter "direction == output"]
-        set instance [$pin instance]
+# The timer infers a check wherever a gated clock goes on to a latch or a flop. Here that is at the
+# gates that make WLEN_RAW and WDEN_RAW, at both latch enables (WLR against CLK) and at the
+# isolation gate that makes WDEN (AWAKE against WDEN_RAW), and all but the last are kept. SAE and
+# SAER only go to ports, so their gates get no inferred check, and we set one on each below.
+# Cells are found from their nets, behind any buffer the flow adds.
+proc source_pin {net} {
+    set pin [get_pins -quiet -of_objects $net -filter "direction == output"]
+    while {$pin ne {} && [[[$pin instance] liberty_cell] is_buffer]} {
+        set input [get_pins -of_objects [$pin instance] -filter "direction == input"]
+        set pin [get_pins -quiet -of_objects [get_nets -of_objects $input] -filter "direction == output"]
     }
-    return [get_full_name $instance]
+    return $pin
 }
-set clock_gates {}
-foreach net {WLEN_RAW WDEN_RAW SAE SAER} {
-    lappend clock_gates [clock_gate_of $net]
+
+proc source_cell {net} {
+    set pin [source_pin [get_nets $net]]
+    if {$pin eq {}} {
+        error "bailrail_controller.sdc: no cell drives $net"
+    }
+    return [$pin instance]
 }
-set other_cells {}
-foreach cell [get_cells -hierarchical *] {
-    if {[lsearch -exact $clock_gates [get_full_name $cell]] < 0} {
-        lappend other_cells $cell
+
+# Inversions between CLK and an input pin through buffers and inverters, or -1 if other logic
+# lies between them
+proc clock_inversions {pin} {
+    set inversions 0
+    set net [get_nets -of_objects $pin]
+    while 1 {
+        set driver [source_pin $net]
+        if {$driver eq {}} {
+            return [expr {[get_full_name [get_ports -quiet -of_objects $net]] eq "CLK" ? $inversions : -1}]
+        }
+        if {![[[$driver instance] liberty_cell] is_inverter]} {
+            return -1
+        }
+        incr inversions
+        set net [get_nets -of_objects [get_pins -of_objects [$driver instance] -filter "direction == input"]]
     }
 }
-set_disable_inferred_clock_gating $other_cells
+
+# isolation gate of WDEN
+# AWAKE moves only at edges where no cycle is taken, so WDEN_RAW is low then. A reset that drops
+# AWAKE in a write is let cut the write short.
+set raw_gate [get_full_name [source_cell WDEN_RAW]]
+foreach pin [get_pins -of_objects [source_cell WDEN] -filter "direction == input"] {
+    set driver [source_pin [get_nets -of_objects $pin]]
+    if {$driver eq {} || [get_full_name [$driver instance]] ne $raw_gate} {
+        set_disable_inferred_clock_gating $pin
+    }
+}
+
+# strobe gates
+# Each enable must settle before CLK falls and hold until CLK rises. A data check is timed within
+# one edge of its reference, so the setup moves on to the falling edge after the launch and the
+# hold back to the rising edge that launched it. DONE and WLR end the strobes inside the low
+# phase by design, so their paths into the enables are not checked.
+foreach strobe {SAE SAER} {
+    set clock_pin {}
+    set enable_pins {}
+    foreach pin [get_pins -of_objects [source_cell $strobe] -filter "direction == input"] {
+        set inversions [clock_inversions $pin]
+        if {$inversions < 0} {
+            lappend enable_pins $pin
+        } elseif {$clock_pin eq {}} {
+            set clock_pin $pin
+            set falling [expr {$inversions % 2 ? "rise" : "fall"}]
+            set rising [expr {$inversions % 2 ? "fall" : "rise"}]
+        } else {
+            error "bailrail_controller.sdc: the gate of $strobe takes CLK twice"
+        }
+    }
+    if {$clock_pin eq {} || [llength $enable_pins] != 1} {
+        error "bailrail_controller.sdc: the gate of $strobe is not CLK and one enable"
+    }
+    set_data_check -${falling}_from $clock_pin -to $enable_pins -setup 0
+    set_data_check -${rising}_from $clock_pin -to $enable_pins -hold 0
+    set_multicycle_path -setup 1 -to $enable_pins
+    set_multicycle_path -hold -1 -to $enable_pins
+    set_false_path -from [get_ports {DONE WLR}] -to $enable_pins
+}

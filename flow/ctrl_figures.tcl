@@ -1,4 +1,5 @@
-# Readers for the controller flow's reports, shared by flow/ctrl_flow.tcl and its tests
+# Readers for the controller's timing reports, shared by flow/ctrl_flow.tcl, flow/ctrl_sta.tcl and
+# their tests
 
 namespace eval ctrl_figures {}
 
@@ -59,4 +60,87 @@ proc ctrl_figures::report_figures {path names} {
         }
     }
     return $figures
+}
+
+# Worst slack of each section of a timing report from flow/ctrl_report.tcl. A section starts with
+# "section KIND_CORNER" and holds report_checks paths, each with its type, corner and one slack.
+# Every section asked for must be there with at least one path, and a path that can't be read or
+# has no slack fails the report.
+proc ctrl_figures::path_slacks {path sections} {
+    set text [read_text $path "timing report"]
+    set chunks [regexp -all -inline -line -indices {^section \S+$} $text]
+    if {[llength $chunks] == 0} {
+        error "timing report $path has no section"
+    }
+    if {[string trim [string range $text 0 [lindex $chunks 0 0]-1]] ne {}} {
+        error "timing report $path has text before its first section"
+    }
+    set worst [dict create]
+    foreach range $chunks next [concat [lrange $chunks 1 end] [list [list [string length $text] {}]]] {
+        set name [lindex [string range $text {*}$range] 1]
+        set body [string range $text [lindex $range 1]+1 [lindex $next 0]-1]
+        if {$name ni $sections} {
+            error "timing report $path has an unexpected section $name"
+        }
+        if {[dict exists $worst $name]} {
+            error "timing report $path gives section $name twice"
+        }
+        dict set worst $name [section_slack $body $name]
+    }
+    foreach name $sections {
+        if {![dict exists $worst $name]} {
+            error "timing report $path has no section $name"
+        }
+    }
+    return $worst
+}
+
+proc ctrl_figures::section_slack {body name} {
+    if {![regexp {^(setup|hold)_(\S+)$} $name -> kind corner]} {
+        error "section $name is not KIND_CORNER"
+    }
+    set type [dict get {setup max hold min} $kind]
+    set starts [regexp -all -inline -line -indices {^Startpoint: } $body]
+    if {[llength $starts] == 0} {
+        error "section $name has no path"
+    }
+    if {[string trim [string range $body 0 [lindex $starts 0 0]-1]] ne {}} {
+        error "section $name has text before its first path"
+    }
+    set worst {}
+    foreach start $starts next [concat [lrange $starts 1 end] [list [list [string length $body] {}]]] {
+        set block [string range $body [lindex $start 0] [lindex $next 0]-1]
+        regexp {^Startpoint: ([^\n]*)} $block -> from
+        set where "path from $from in section $name"
+        if {[regexp -nocase {unconstrained} $block]} {
+            error "$where is unconstrained"
+        }
+        if {![regexp -line {^Path Type: (\S+)$} $block -> found] || $found ne $type} {
+            error "$where is not of type $type"
+        }
+        if {![regexp -line {^Corner: (\S+)$} $block -> found] || $found ne $corner} {
+            error "$where is not at corner $corner"
+        }
+        set slacks [regexp -all -inline -line {^\s*(\S+)\s+slack \((MET|VIOLATED)\)$} $block]
+        if {[llength $slacks] != 3} {
+            error "$where has [expr {[llength $slacks] / 3}] slack lines, not one"
+        }
+        lassign $slacks -> value verdict
+        set value [slack $value]
+        if {($value < 0) != ($verdict eq "VIOLATED")} {
+            error "$where has slack $value marked $verdict"
+        }
+        if {$worst eq {} || $value < $worst} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# Runs a tool with its output in a log, and stops the calling script if it fails
+proc ctrl_figures::run {caller log args} {
+    if {[catch {exec {*}$args >& $log} message]} {
+        puts stderr "$caller: [lindex $args 0] failed ($message), see $log"
+        exit 1
+    }
 }

@@ -15,19 +15,12 @@ set work [file join $root build ctrl_flow]
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
 set sdc [file join $root flow bailrail_controller.sdc]
 
-proc run {log args} {
-    if {[catch {exec {*}$args >& $log} message]} {
-        puts stderr "ctrl_flow: [lindex $args 0] failed ($message), see $log"
-        exit 1
-    }
-}
-
 # netlists of make ctrl
 # The flow places the very netlists that the transistor benches simulate, so it starts after
 # synthesis, and the latch enables keep the WDEN term that flow/ctrl_synth.tcl holds on to.
 file delete -force $work
 file mkdir $work
-run $work/ctrl.log make -C $root ctrl
+ctrl_figures::run ctrl_flow $work/ctrl.log make -C $root ctrl
 set netlists [list $root/rtl/bailrail_controller.sv $root/build/ctrl/bailrail_wake.v \
     $root/build/ctrl/bailrail_ctrl.v]
 
@@ -59,7 +52,7 @@ close $config
 
 # place and route
 set ::env(NUM_CORES) 2
-run $work/flow.log make -C $::env(FLOW_HOME) DESIGN_CONFIG=$work/config.mk WORK_HOME=$work route
+ctrl_figures::run ctrl_flow $work/flow.log make -C $::env(FLOW_HOME) DESIGN_CONFIG=$work/config.mk WORK_HOME=$work route
 set results $work/results/ihp-sg13g2/bailrail_controller/base
 set logs $work/logs/ihp-sg13g2/bailrail_controller/base
 set reports $work/reports/ihp-sg13g2/bailrail_controller/base
@@ -68,8 +61,9 @@ set reports $work/reports/ihp-sg13g2/bailrail_controller/base
 set ::env(CTRL_ODB) $results/5_route.odb
 set ::env(CTRL_SDC) $sdc
 set ::env(CTRL_SPEF) $work/5_route.spef
+set ::env(CTRL_REPORT) $work/slack.rpt
 set ::env(CTRL_FIGURES) [file join $root flow ctrl_figures.tcl]
-run $work/report.log openroad -threads 2 -no_init -exit [file join $root flow ctrl_report.tcl]
+ctrl_figures::run ctrl_flow $work/report.log openroad -threads 2 -no_init -exit [file join $root flow ctrl_report.tcl]
 
 # figures
 set violations [ctrl_figures::route_violations $reports/5_route_drc.rpt]

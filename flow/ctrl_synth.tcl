@@ -74,6 +74,19 @@ abc -liberty $liberty {*}$dont_use_args w:latch_en %ci*:WDEN
 opt_clean
 select -assert-count 1 w:latch_en %ci1 c:* %i w:WDEN %co1 %i
 
+# strobe gates
+# In bailrail_ctrl each sense strobe ends in one gate of CLK and its enable, so the timer can
+# check that enable against both clock edges at that gate. Left whole, ABC splits the gating over
+# two cells and the clock reaches the last one already gated.
+if {$top eq "bailrail_ctrl"} {
+    foreach {strobe enable} {SAE sae_en SAER saer_en} {
+        select -assert-any w:$enable
+        abc -liberty $liberty {*}$dont_use_args w:$strobe %ci*:$enable
+        opt_clean
+        select -assert-count 1 w:$strobe %ci1 c:* %i w:$enable %co1 %i
+    }
+}
+
 # remaining logic
 abc -liberty $liberty {*}$dont_use_args
 opt_clean -purge

@@ -16,8 +16,8 @@ module bailrail_ctrl (
   output logic [15:0] DL, DLN,
   output logic WLEN, WDEN, SAE, SAER, PRE_N, RTOG, RTOGN);
 
-  logic latch_en, take, done_ok;
-  logic ce_l, we_l, awake_l;
+  logic latch_en, take, done_ok, sae_en, saer_en;
+  logic ce_l, we_l, awake_fall;
   logic act, act_rd, rtog;
 
   // input latches
@@ -27,20 +27,27 @@ module bailrail_ctrl (
 
   always_latch
     if (latch_en) begin
-      ce_l    <= CE;
-      we_l    <= WE;
-      awake_l <= AWAKE;
-      AL      <= A;
-      DL      <= D;
+      ce_l <= CE;
+      we_l <= WE;
+      AL   <= A;
+      DL   <= D;
     end
 
   assign DLN = ~DL;
 
+  // AWAKE at the falling edge
+  // A cycle also needs AWAKE from the falling edge before, so the edge that raises AWAKE (inside its
+  // own high phase) takes no cycle even with CE held high. We take it with a flop on the falling
+  // edge rather than with the input latches, which close at the very edge that moves AWAKE.
+  always_ff @(negedge CLK or negedge AWAKE)
+    if (!AWAKE)
+      awake_fall <= 1'b0;
+    else
+      awake_fall <= 1'b1;
+
   // clock gates
-  // A cycle also needs the latched copy of AWAKE, so the edge that raises it (inside its own high
-  // phase) takes no cycle even with CE held high.
   always_comb begin
-    take = ce_l && READY && awake_l;
+    take = ce_l && READY && awake_fall;
     WLEN = CLK && take;
     WDEN = CLK && take && we_l;
   end
@@ -64,8 +71,10 @@ module bailrail_ctrl (
   // after a wake runs for the whole low phase instead, since DONE has no defined value before it.
   always_comb begin
     done_ok = (DONE == rtog) && !WLR;
-    SAE     = !CLK && act_rd && !done_ok;
-    SAER    = !CLK && (PRIME || (act && !done_ok));
+    sae_en  = act_rd && !done_ok;
+    saer_en = PRIME || (act && !done_ok);
+    SAE     = !CLK && sae_en;
+    SAER    = !CLK && saer_en;
     RTOG    = rtog;
     RTOGN   = !rtog;
     PRE_N   = WLEN || (act && !done_ok);

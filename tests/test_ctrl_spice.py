@@ -214,7 +214,7 @@ def test_controller_build(kit, tmp_path):
     result = subprocess.run(["make", "-f", "flow/Makefile.ctrl", f"CTRL_BUILD={build}", "ctrl"],
                             cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
-    check_part(kit, build, "bailrail_ctrl", CTRL_PORTS, "AL0", latches=23, flops=3)
+    check_part(kit, build, "bailrail_ctrl", CTRL_PORTS, "AL0", latches=22, flops=4)
     check_part(kit, build, "bailrail_wake", WAKE_PORTS, "WLEN", latches=1, flops=3)
 
 
