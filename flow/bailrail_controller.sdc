@@ -55,17 +55,18 @@ set_output_delay -clock clk -min 0.0 [get_ports {WLEN WDEN SAE SAER}]
 # isolation gate that makes WDEN (AWAKE against WDEN_RAW), and all but the last are kept. SAE and
 # SAER only go to ports, so their gates get no inferred check, and we set one on each below.
 # Cells are found from their nets, behind any buffer the flow adds.
-proc source_pin {net} {
-    set pin [get_pins -quiet -of_objects $net -filter "direction == output"]
-    while {$pin ne {} && [[[$pin instance] liberty_cell] is_buffer]} {
-        set input [get_pins -of_objects [$pin instance] -filter "direction == input"]
-        set pin [get_pins -quiet -of_objects [get_nets -of_objects $input] -filter "direction == output"]
+proc source_of {net} {
+    while 1 {
+        set pin [get_pins -quiet -of_objects $net -filter "direction == output"]
+        if {$pin eq {} || ![[[$pin instance] liberty_cell] is_buffer]} {
+            return [list $pin $net]
+        }
+        set net [get_nets -of_objects [get_pins -of_objects [$pin instance] -filter "direction == input"]]
     }
-    return $pin
 }
 
 proc source_cell {net} {
-    set pin [source_pin [get_nets $net]]
+    set pin [lindex [source_of [get_nets $net]] 0]
     if {$pin eq {}} {
         error "bailrail_controller.sdc: no cell drives $net"
     }
@@ -78,9 +79,14 @@ proc clock_inversions {pin} {
     set inversions 0
     set net [get_nets -of_objects $pin]
     while 1 {
-        set driver [source_pin $net]
+        lassign [source_of $net] driver net
         if {$driver eq {}} {
-            return [expr {[get_full_name [get_ports -quiet -of_objects $net]] eq "CLK" ? $inversions : -1}]
+            foreach port [get_ports -quiet -of_objects $net] {
+                if {[get_full_name $port] eq "CLK"} {
+                    return $inversions
+                }
+            }
+            return -1
         }
         if {![[[$driver instance] liberty_cell] is_inverter]} {
             return -1
@@ -95,7 +101,7 @@ proc clock_inversions {pin} {
 # AWAKE in a write is let cut the write short.
 set raw_gate [get_full_name [source_cell WDEN_RAW]]
 foreach pin [get_pins -of_objects [source_cell WDEN] -filter "direction == input"] {
-    set driver [source_pin [get_nets -of_objects $pin]]
+    set driver [lindex [source_of [get_nets -of_objects $pin]] 0]
     if {$driver eq {} || [get_full_name [$driver instance]] ne $raw_gate} {
         set_disable_inferred_clock_gating $pin
     }
