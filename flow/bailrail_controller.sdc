@@ -107,6 +107,18 @@ foreach pin [get_pins -of_objects [source_cell WDEN] -filter "direction == input
     }
 }
 
+# READY into the WLEN_RAW gate
+# READY rises with AWAKE at the second wake edge, in a high phase, but the falling-edge copy of
+# AWAKE holds that gate shut through it. At the sleep edge READY has already fallen.
+set wlen_enables {}
+foreach pin [get_pins -of_objects [source_cell WLEN_RAW] -filter "direction == input"] {
+    if {[clock_inversions $pin] < 0} {
+        lappend wlen_enables $pin
+    }
+}
+set ready_pin [get_pins -of_objects [source_cell READY] -filter "direction == output"]
+set_false_path -from [source_cell AWAKE] -through $ready_pin -to $wlen_enables
+
 # strobe gates
 # Each enable must settle before CLK falls and hold until CLK rises. A data check is timed within
 # one edge of its reference, so the setup moves on to the falling edge after the launch and the

@@ -9,6 +9,10 @@ set libraries [dict create \
     fast $platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib]
 set routed [info exists ::env(CTRL_ODB)]
 
+# The latch enables wait for WDEN, which the latches' own outputs gate, so the graph has loops.
+# Broken dynamically, every edge in them is still timed, and only a path round a loop is not.
+sta::set_dynamic_loop_breaking 1
+
 # design and corners
 if {$routed} {
     read_db $::env(CTRL_ODB)
