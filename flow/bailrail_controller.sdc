@@ -50,11 +50,13 @@ set_output_delay -clock clk -clock_fall -max 1.0 [get_ports {SAE SAER}]
 set_output_delay -clock clk -min 0.0 [get_ports {WLEN WDEN SAE SAER}]
 
 # clock gating checks
-# The timer infers a check wherever a gated clock goes on to a latch or a flop. Here that is at the
+# The timer infers a check wherever a gated clock goes on to a latch or a flop, which it does at the
 # gates that make WLEN_RAW and WDEN_RAW, at both latch enables (WLR against CLK) and at the
-# isolation gate that makes WDEN (AWAKE against WDEN_RAW), and all but the last are kept. SAE and
-# SAER only go to ports, so their gates get no inferred check, and we set one on each below.
-# Cells are found from their nets, behind any buffer the flow adds.
+# isolation gate that makes WDEN (AWAKE against WDEN_RAW). The first of these is replaced by a
+# check of our own below, the isolation gate's is excepted and the rest are kept. Note that the
+# graph has loops through the latch enables, and where the timer breaks one on WDEN_RAW's path its
+# gates lose their inferred checks. Cells are found from their nets, behind any buffer the flow
+# adds.
 proc source_of {net} {
     while 1 {
         set pin [get_pins -quiet -of_objects $net -filter "direction == output"]
@@ -107,24 +109,16 @@ foreach pin [get_pins -of_objects [source_cell WDEN] -filter "direction == input
     }
 }
 
-# READY into the WLEN_RAW gate
-# READY rises with AWAKE at the second wake edge, in a high phase, but the falling-edge copy of
-# AWAKE holds that gate shut through it. At the sleep edge READY has already fallen.
-set wlen_enables {}
-foreach pin [get_pins -of_objects [source_cell WLEN_RAW] -filter "direction == input"] {
-    if {[clock_inversions $pin] < 0} {
-        lappend wlen_enables $pin
-    }
-}
-set ready_pin [get_pins -of_objects [source_cell READY] -filter "direction == output"]
-set_false_path -from [source_cell AWAKE] -through $ready_pin -to $wlen_enables
-
-# strobe gates
-# Each enable must settle before CLK falls and hold until CLK rises. A data check is timed within
-# one edge of its reference, so the setup moves on to the falling edge after the launch and the
-# hold back to the rising edge that launched it. DONE and WLR end the strobes inside the low
-# phase by design, so their paths into the enables are not checked.
-foreach strobe {SAE SAER} {
+# gates of WLEN_RAW, SAE and SAER
+# Each of these gates takes CLK, through inverters, and one enable, and we check that enable
+# against CLK at the gate, whether or not the timer infers a check there. WLEN_RAW's gate is open
+# while CLK is high, the sense strobes' while it is low. The enable must settle before its gate
+# opens and hold until it shuts. A data check is timed within one edge of its reference, so the
+# setup moves on to the opening edge after the launch and the hold back to the shutting edge that
+# launched it. The inferred check at WLEN_RAW's gate would move with it, so that one is dropped.
+# The timer warns that the enables are not endpoints (STA-1551) when it reads the multicycle paths,
+# before the data checks are in its graph, and moves the checks all the same.
+foreach {strobe open_edge} {WLEN_RAW rise SAE fall SAER fall} {
     set clock_pin {}
     set enable_pins {}
     foreach pin [get_pins -of_objects [source_cell $strobe] -filter "direction == input"] {
@@ -133,8 +127,8 @@ foreach strobe {SAE SAER} {
             lappend enable_pins $pin
         } elseif {$clock_pin eq {}} {
             set clock_pin $pin
-            set falling [expr {$inversions % 2 ? "rise" : "fall"}]
-            set rising [expr {$inversions % 2 ? "fall" : "rise"}]
+            set opens [expr {($inversions % 2) == ($open_edge eq "rise") ? "fall" : "rise"}]
+            set shuts [expr {$opens eq "rise" ? "fall" : "rise"}]
         } else {
             error "bailrail_controller.sdc: the gate of $strobe takes CLK twice"
         }
@@ -142,9 +136,21 @@ foreach strobe {SAE SAER} {
     if {$clock_pin eq {} || [llength $enable_pins] != 1} {
         error "bailrail_controller.sdc: the gate of $strobe is not CLK and one enable"
     }
-    set_data_check -${falling}_from $clock_pin -to $enable_pins -setup 0
-    set_data_check -${rising}_from $clock_pin -to $enable_pins -hold 0
+    set_data_check -${opens}_from $clock_pin -to $enable_pins -setup 0
+    set_data_check -${shuts}_from $clock_pin -to $enable_pins -hold 0
+    set_disable_inferred_clock_gating $enable_pins
     set_multicycle_path -setup 1 -to $enable_pins
     set_multicycle_path -hold -1 -to $enable_pins
-    set_false_path -from [get_ports {DONE WLR}] -to $enable_pins
+    dict set strobe_enables $strobe $enable_pins
 }
+
+# READY into WLEN_RAW's gate
+# READY rises with AWAKE at the second wake edge, in a high phase, but the falling-edge copy of
+# AWAKE holds that gate shut through it. At the sleep edge READY has already fallen.
+set ready_pin [get_pins -of_objects [source_cell READY] -filter "direction == output"]
+set_false_path -from [source_cell AWAKE] -through $ready_pin -to [dict get $strobe_enables WLEN_RAW]
+
+# DONE and WLR into the sense strobes
+# They end both strobes inside the low phase by design.
+set_false_path -from [get_ports {DONE WLR}] -to [dict get $strobe_enables SAE]
+set_false_path -from [get_ports {DONE WLR}] -to [dict get $strobe_enables SAER]
