@@ -1,4 +1,4 @@
-# Timing of the controller at 100 MHz, for the OpenROAD flow
+# Timing of the controller at 100 MHz, for the OpenROAD flow and for the netlists that the macro benches simulate
 current_design bailrail_controller
 
 # clock
@@ -100,7 +100,7 @@ proc clock_inversions {pin} {
 
 # isolation gate of WDEN
 # AWAKE moves only at edges where no cycle is taken, so WDEN_RAW is low then. A reset that drops
-# AWAKE in a write is let cut the write short.
+# AWAKE during a write may cut the write short, as any reset may.
 set raw_gate [get_full_name [source_cell WDEN_RAW]]
 foreach pin [get_pins -of_objects [source_cell WDEN] -filter "direction == input"] {
     set driver [lindex [source_of [get_nets -of_objects $pin]] 0]

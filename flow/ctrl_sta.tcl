@@ -51,5 +51,7 @@ foreach section $sections name $names {
         puts stderr "ctrl_sta: the worst $section path has slack $value, the timer [dict get $timer $name]"
         exit 1
     }
-    puts "sim_$name = $value"
+}
+foreach section $sections name $names {
+    puts "sim_$name = [dict get $paths $section]"
 }
