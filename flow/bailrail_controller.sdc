@@ -1,4 +1,4 @@
-# Timing of the controller at 100 MHz, for the OpenROAD flow and for the netlists that the macro benches simulate
+# Timing of the controller at 100 MHz, for the OpenROAD flow and the simulated netlists
 current_design bailrail_controller
 
 # clock
