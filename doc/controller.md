@@ -4,7 +4,8 @@ The controller is two modules on two rails. `bailrail_wake` sits on VDDL and is 
 the sleep latch, the AWAKE, PRIME and header flops, the RET, PON, CLAMP and ISO outputs, and the
 isolation gates that hold WLEN, WDEN and PRE_N at 0 while AWAKE is low. `bailrail_ctrl` sits on the
 switched rail VDDC. It holds the input latches, the clock gates for WLEN, WDEN, SAE and SAER, the cycle
-flops and the precharge logic, and its flops are reset while AWAKE is low. `make ctrl` maps each
+flops, a falling-edge copy of AWAKE and the precharge logic, and its flops are reset while AWAKE is
+low. `make ctrl` maps each
 module onto sg13g2_stdcell with `flow/ctrl_synth.tcl`, and the macro benches simulate those netlists
 at transistor level. `rtl/bailrail_controller.sv` wires the two together exactly as `macro/tops.tcl`
 does, for the logic benches and the OpenROAD flow.
@@ -12,8 +13,8 @@ does, for the logic benches and the OpenROAD flow.
 ## Normal operation
 
 The inputs pass through latches that are open while CLK is low and both WLR and WDEN are low. A
-cycle is taken at a rising edge where the latched CE, READY and the latched copy of AWAKE are all
-high. WLEN, and WDEN on a write, follow CLK through the high phase. At the falling edge SAER fires the
+cycle is taken at a rising edge where the latched CE and READY are high and AWAKE was high at the
+falling edge before (`awake_fall`, a flop on the falling edge that AWAKE resets). WLEN, and WDEN on a write, follow CLK through the high phase. At the falling edge SAER fires the
 replica amplifier on every cycle and SAE fires the data amplifiers on reads. PRE_N stays high after
 the falling edge until DONE has followed the new RTOG and WLR has fallen, and precharge then runs to
 the next rising edge.
@@ -28,7 +29,7 @@ outputs after each edge, for SLEEP falling 1 ns after edge 0 and CE held high by
 | sleep edge | 1 | 1 | 0 | 1 | 0 (fell in the low phase before) | 0 | no |
 | 0 (asleep) | 1 | 1 | 0 | 1 | 0 | 0 | no |
 | 1 | 0 | 0 | 1 | 1 | 0 | 0 | no |
-| 2 | 0 | 0 | 1 | 0 | 1 | 1 | no, the latched AWAKE is still 0 |
+| 2 | 0 | 0 | 1 | 0 | 1 | 1 | no, `awake_fall` is still 0 |
 | 3 | 0 | 0 | 1 | 0 | 1 | 0 | yes, the first read |
 | RST_N low | any | 1 | 0 | 1 | 0 | 0 | no |
 
@@ -37,6 +38,12 @@ and HR on (or back) by themselves from RET, with a break-before-make of their ow
 replica amplifier once in the low phase after edge 2, because its latch lost its state with VDDP,
 so DONE is back in step with the reset RTOG before the first cycle. If SLEEP rises again before
 edge 2, the wake simply stops where it stands and the next edge goes back to retention.
+
+AWAKE rises just after edge 2, inside the high phase, so the cycle gate must not see it before the
+falling edge. An earlier design took it through the input latches, which close at that same edge
+through a NOR gate. The hold margin there was the flop's clock-to-Q delay less the NOR gate's
+delay, and it depended on the order of events. `awake_fall` takes AWAKE half a cycle later, at the
+falling edge, and AWAKE clears it at once when it falls.
 
 ## Logic testbench
 
@@ -98,7 +105,9 @@ Both modules go through as one top, `bailrail_controller`. Most paths that matte
 (AWAKE and READY into the clock gates, WLEN_RAW and WDEN_RAW into the isolation gates and back into
 the sleep latch), and one run costs half the time of two. The flow starts from the netlists of
 `make ctrl` (SYNTH_NETLIST_FILES), so what is placed and timed is the logic that the transistor
-benches simulate, including the WDEN term of the latch enables.
+benches simulate, including the WDEN term of the latch enables. `flow/ctrl_synth.tcl` maps SAE and
+SAER each as one gate of CLK and its enable (`sae_en`, `saer_en`), so that the enable can be checked
+at that gate.
 
 | Setting | Value |
 |---|---|
@@ -112,59 +121,121 @@ benches simulate, including the WDEN term of the latch enables.
 | Clock tree | CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100 |
 | Routing | tracks on 0.48 by 0.42 um on Metal1 to Metal5, layer adjustment 0.3, fill without decap cells |
 | Parasitics | OpenRCX with the platform's rules, one set for both corners |
+| Loops | broken dynamically (`sta::set_dynamic_loop_breaking`) in the report and in the repair after the tree |
 
-The timer infers clock gating checks wherever CLK and a data signal meet in a gate. Only the gates
-that make WLEN_RAW, WDEN_RAW, SAE and SAER keep them (`set_disable_inferred_clock_gating` on every
-other cell). The others are ruled out by the sequence: AWAKE moves only at edges where no cycle is
-taken, so the clocks into the isolation gates are low then, and WLR and DONE are meant to move the
-latch enables and PRE_N inside the low phase. Left in, they made a first run of the flow put twelve
-delay gates (8 ns at the slow corner) into AWAKE, and setup then failed.
+### Clock gating checks
 
-Run F1 is `signoff sim signoff/bailrail.toml ctrl_flow --corner tt -j 1` at commit 3613cae, which
-takes about a minute of wall time.
+The timer infers a clock gating check wherever a gated clock goes on to a latch or a flop. It
+infers none at the gates of SAE and SAER, whose clocks end at ports. The SDC therefore sets a data
+check of its own at each gate that takes CLK (through inverters) and one enable, and keeps or
+excepts every inferred check by name. The table lists every check that the timer finds on the
+netlists of `make ctrl`.
+
+| Gate | Enable | Check | Why |
+|---|---|---|---|
+| WLEN_RAW | the cycle term (`ce_l`, `awake_fall`, READY from the sleep latch) | data check against CLK, kept | the enable must settle before CLK rises and hold until it falls |
+| WLEN_RAW | READY, from the AWAKE flop | false path | READY rises with AWAKE at wake edge 2, but `awake_fall` holds the gate shut then, and READY has fallen before the sleep edge |
+| WDEN_RAW | `we_l` against WLEN_RAW | inferred, kept | as for WLEN_RAW |
+| SAE, SAER | `act_rd`, `act`, PRIME | data check against CLK, kept | the enable must settle before CLK falls and hold until it rises |
+| SAE, SAER | DONE and WLR (`done_ok`) | false path | they end both strobes inside the low phase by design |
+| both latch enables | WLR against CLK | inferred, kept | WLR must not move the latch enable while CLK is low |
+| isolation gate of WDEN | AWAKE against WDEN_RAW | excepted | AWAKE moves only at edges where no cycle is taken, so WDEN_RAW is low then |
+
+The inferred check at the WLEN_RAW gate is replaced by the data check, because the multicycle
+settings that place the data check's edges would move it too. A data check is timed within one
+edge of its reference, so the setup is moved on to the edge that opens the gate after the launch
+and the hold back to the edge that shuts it. The timer warns that the enables are not endpoints
+(STA-1551) when it reads those settings, and applies them all the same.
+
+The netlist has loops: the latch outputs make WDEN_RAW, and WDEN_RAW holds the latch enables.
+Broken dynamically, every edge in them is timed (READY into the cycle term among them). The clock
+network, and with it the inferred checks, still follows the timer's own static break. On the routed
+design of the flow that break falls on WDEN_RAW's gate (from WLEN_RAW), so there the WDEN_RAW gate
+has no check and the WDEN input of the latch enables is timed as an enable. On the netlists of
+`make ctrl` it falls on the WDEN input of the gated latch enable and on READY into the cycle term.
+
+### Run H3-1
+
+Run H3-1 is `signoff sim signoff/bailrail.toml ctrl_flow --corner tt -j 1` at commit 4bea16e, which
+takes about 45 s of wall time. Tagged: logic.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Setup slack (ns) | 0.669 | 1.565 |
-| Hold slack (ns) | 0.285 | 0.110 |
+| Setup slack (ns) | 0.878 | 1.538 |
+| Hold slack (ns) | 0.156 | 0.126 |
 
-The detailed router ended with 0 violations (`route_violations = 0`). The flow added 54 hold buffers.
-Most sit on A, D, SLEEP and RST_N, because the tree delays the latch enables by about 1 ns at the slow
-corner against the 0.3 ns input hold, and three sit on AWAKE on its way to the `awake_l` latch. The
-macro's own netlist has no tree and none of these buffers. The flow was not run
-to the GDS, and neither `make lvs` nor the flow's DRC was run.
+The detailed router ended with 0 violations (`route_violations = 0`). The flow added 74 port
+buffers and 64 hold buffers. The worst setup path runs from DONE to PRE_N, and the worst hold paths
+end at the CE latch (slow) and at the SAE gate's enable (fast). The macro's own netlist has no tree
+and none of these buffers. The flow was not run to the GDS, and neither `make lvs` nor the flow's DRC
+was run.
+
+## Timing of the simulated netlists
+
+`flow/ctrl_sta.tcl` (bench `ctrl_sta`) times the netlists that the macro benches simulate:
+`build/ctrl/bailrail_ctrl.v` and `bailrail_wake.v` from `make ctrl`, wired by
+`rtl/bailrail_controller.sv`. It runs `flow/ctrl_report.tcl` in OpenROAD on them, with the flow's
+SDC, the same two Liberty corners, the 5 % derate and an ideal clock, and without wires. The report
+holds the worst paths of every path group in one section for each check and corner.
+`ctrl_figures::path_slacks` reads it and fails on a missing report or section, a section without a
+path, an unconstrained path, a path of the wrong type or corner, a path without exactly one slack,
+or a slack whose sign does not match MET or VIOLATED. The worst path of each section must agree
+with the timer's worst slack to 0.15 ps, and the bench then prints `sim_setup_slack_slow_ns` and
+the other three. Its rows (`ctrl_sim_setup_slow` and the rest) require at least 0 ns.
+
+Run H3-2 is `signoff sim signoff/bailrail.toml ctrl_sta` at commit 4bea16e, under a second of wall
+time. Tagged: logic.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Setup slack (ns) | 1.161 | 1.655 |
+| Hold slack (ns) | 0.199 | 0.086 |
+
+The worst setup path again runs from DONE to PRE_N. The worst hold path is `awake_fall` into the
+WLEN_RAW gate, against the falling edge that launches it.
 
 ## Results
 
 | Row | Figure | Value | Run |
 |---|---|---|---|
-| ctrl_bench | failures | 0 (519 reads compared, 92 writes, 9145 checks) | B1 |
-| ctrl_reset | unknown_outputs | 0 over the four runs | B1 |
-| ctrl_route | route_violations | 0 | F1 |
-| ctrl_setup_slow, ctrl_hold_slow | slack (ns) | 0.669, 0.285 | F1 |
-| ctrl_setup_fast, ctrl_hold_fast | slack (ns) | 1.565, 0.110 | F1 |
+| ctrl_bench | failures | 0 | H3-2 |
+| ctrl_reset | unknown_outputs | 0 over the four runs | H3-2 |
+| ctrl_route | route_violations | 0 | H3-1 |
+| ctrl_setup_slow, ctrl_hold_slow | slack (ns) | 0.878, 0.156 | H3-1 |
+| ctrl_setup_fast, ctrl_hold_fast | slack (ns) | 1.538, 0.126 | H3-1 |
+| ctrl_sim_setup_slow, ctrl_sim_hold_slow | slack (ns) | 1.161, 0.199 | H3-2 |
+| ctrl_sim_setup_fast, ctrl_sim_hold_fast | slack (ns) | 1.655, 0.086 | H3-2 |
 
-Run B1 is `signoff sim signoff/bailrail.toml ctrl_bench --corner tt -j 1` and the same for
-`ctrl_reset`, at commit 3613cae, about a second each. In the wake case of B1 the first read was taken
+Run H3-2 also takes in `signoff sim signoff/bailrail.toml ctrl_bench` and the same for `ctrl_reset`,
+at commit 4bea16e, about a second each. Tagged: logic. In the wake case the first read was taken
 29.0 ns after SLEEP fell (logic, with the stand-in's delays). The transistor figure is the wake
 bench's `t_wake_ns`.
+
+`make ctrl` gives 63 cells for `bailrail_ctrl` (22 latches, 4 flops, one tie cell) and 15 for
+`bailrail_wake`, where there were 62 and 15 before `awake_fall` and the strobe gates. Run H3-3 is
+`signoff sim signoff/bailrail.toml access --corner tt -j 2` at commit e039108, whose controller
+netlists are those of 4bea16e. Tagged: schematic.
+
+| Point | t_access_ns | precharge_margin_ns | bit_errors |
+|---|---|---|---|
+| tt, 1.08 V, -20 C | 6.428 | 0.980 | 0 |
+| tt, 1.08 V, 85 C | 6.440 | 0.985 | 0 |
 
 The planted fault `tests/faults/latch_open_under_wordline.patch` drops WLR from the gated
 controller's latch enable. The latches then open at the falling edge while the row is still open,
 and the bench reports 552 failures, nearly all of them an address moving under an open wordline
-(`tclsh benches/ctrl_logic.tcl ctrl_bench` on a patched copy of commit 3613cae). The faults check of
+(`tclsh benches/ctrl_logic.tcl ctrl_bench` on a patched copy of commit 4bea16e). The faults check of
 signoff was not run here, because it starts with a clean run of every bench.
 
 ## Known limits
 
-The testbench runs on the RTL only. On the zero-delay netlists of `make ctrl` it fails at the second
-wake edge, where AWAKE rises at the same edge that closes the `awake_l` latch. In a zero-delay
-simulation the order of the two events decides, and the netlist then takes a cycle one edge early.
-In the circuit the flop's clock-to-Q delay comes after the latch has closed, and the flow's hold
-check covers that path (run F1 has positive hold slack at both corners, after its tree made it add
-delay on AWAKE). In the macro's netlist the margin is the flop's clock-to-Q delay less that of the
-NOR gate that closes the latch, so it should stay in mind if either part changes. The transistor wake
-bench, which holds CE high through the wake, takes that path.
+The testbench runs on the RTL only, because it forces and sets the gated controller's state by
+name. It was not run on the netlists of `make ctrl`.
+
+The loops through the latch enables leave the clock network to the timer's own loop break, so the
+WDEN_RAW gate's check stands on the simulated netlists but not on the flow's routed design (see
+Clock gating checks). The latches open only once WDEN has fallen, which the timer does not see, so
+a data check of `we_l` against WLEN_RAW fails by about 0.08 ns on paper and is not set.
 
 The model lets a read that a reset cuts short still drive Q after the reset. The bench therefore
 compares Q with the model only while the model is awake, and holds it to 0 under ISO.
