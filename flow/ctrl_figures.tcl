@@ -144,3 +144,13 @@ proc ctrl_figures::run {caller log args} {
         exit 1
     }
 }
+
+# Stops the calling script unless each of the named variables is set
+proc ctrl_figures::require_env {caller names} {
+    foreach name $names {
+        if {![info exists ::env($name)] || $::env($name) eq {}} {
+            puts stderr "$caller: $name is not set"
+            exit 2
+        }
+    }
+}

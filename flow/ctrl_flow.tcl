@@ -5,12 +5,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root flow ctrl_figures.tcl]
 
-foreach name {FLOW_HOME PDK_ROOT} {
-    if {![info exists ::env($name)] || $::env($name) eq {}} {
-        puts stderr "ctrl_flow: $name is not set"
-        exit 2
-    }
-}
+ctrl_figures::require_env ctrl_flow {FLOW_HOME PDK_ROOT}
 set work [file join $root build ctrl_flow]
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
 set sdc [file join $root flow bailrail_controller.sdc]

@@ -5,12 +5,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root flow ctrl_figures.tcl]
 
-foreach name {FLOW_HOME PDK_ROOT} {
-    if {![info exists ::env($name)] || $::env($name) eq {}} {
-        puts stderr "ctrl_sta: $name is not set"
-        exit 2
-    }
-}
+ctrl_figures::require_env ctrl_sta {FLOW_HOME PDK_ROOT}
 if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne {}} {
     set work $::env(SIGNOFF_DIR)
 } else {
