@@ -58,7 +58,7 @@ set ::env(CTRL_SDC) $sdc
 set ::env(CTRL_SPEF) $work/5_route.spef
 set ::env(CTRL_REPORT) $work/slack.rpt
 set ::env(CTRL_FIGURES) [file join $root flow ctrl_figures.tcl]
-ctrl_figures::run ctrl_flow $work/report.log openroad -threads 2 -no_init -exit [file join $root flow ctrl_report.tcl]
+ctrl_figures::run ctrl_flow $work/report.log openroad -threads 1 -no_init -exit [file join $root flow ctrl_report.tcl]
 
 # figures
 set violations [ctrl_figures::route_violations $reports/5_route_drc.rpt]

@@ -11,6 +11,7 @@ set routed [info exists ::env(CTRL_ODB)]
 
 # The latch enables wait for WDEN, which the latches' own outputs gate, so the graph has loops.
 # Broken dynamically, every edge in them is still timed, and only a path round a loop is not.
+# OpenROAD 26Q2 then crashes or hangs now and then with two threads, so it is run with one.
 sta::set_dynamic_loop_breaking 1
 
 # design and corners
