@@ -122,6 +122,7 @@ at that gate.
 | Routing | tracks on 0.48 by 0.42 um on Metal1 to Metal5, layer adjustment 0.3, fill without decap cells |
 | Parasitics | OpenRCX with the platform's rules, one set for both corners |
 | Loops | broken dynamically (`sta::set_dynamic_loop_breaking`) in the report and in the repair after the tree |
+| Threads | one for the report and the repair after the tree, since OpenROAD 26Q2 crashes or hangs now and then with two under dynamic loop breaking |
 
 ### Clock gating checks
 
@@ -156,7 +157,7 @@ has no check and the WDEN input of the latch enables is timed as an enable. On t
 
 ### Run H3-1
 
-Run H3-1 is `signoff sim signoff/bailrail.toml ctrl_flow --corner tt -j 1` at commit 4bea16e, which
+Run H3-1 is `signoff sim signoff/bailrail.toml ctrl_flow --corner tt -j 1` at commit 8869af7, which
 takes about 45 s of wall time. Tagged: logic.
 
 | Figure | Slow | Fast |
@@ -165,7 +166,8 @@ takes about 45 s of wall time. Tagged: logic.
 | Hold slack (ns) | 0.156 | 0.126 |
 
 The detailed router ended with 0 violations (`route_violations = 0`). The flow added 74 port
-buffers and 64 hold buffers. The worst setup path runs from DONE to PRE_N, and the worst hold paths
+buffers and 67 hold buffers (64 after the tree, 3 after global routing). A second run at the same
+commit gave the same figures. The worst setup path runs from DONE to PRE_N, and the worst hold paths
 end at the CE latch (slow) and at the SAE gate's enable (fast). The macro's own netlist has no tree
 and none of these buffers. The flow was not run to the GDS, and neither `make lvs` nor the flow's DRC
 was run.
@@ -183,7 +185,7 @@ or a slack whose sign does not match MET or VIOLATED. The worst path of each sec
 with the timer's worst slack to 0.15 ps, and the bench then prints `sim_setup_slack_slow_ns` and
 the other three. Its rows (`ctrl_sim_setup_slow` and the rest) require at least 0 ns.
 
-Run H3-2 is `signoff sim signoff/bailrail.toml ctrl_sta` at commit 4bea16e, under a second of wall
+Run H3-2 is `signoff sim signoff/bailrail.toml ctrl_sta` at commit 8869af7, under a second of wall
 time. Tagged: logic.
 
 | Figure | Slow | Fast |
@@ -207,14 +209,14 @@ WLEN_RAW gate, against the falling edge that launches it.
 | ctrl_sim_setup_fast, ctrl_sim_hold_fast | slack (ns) | 1.655, 0.086 | H3-2 |
 
 Run H3-2 also takes in `signoff sim signoff/bailrail.toml ctrl_bench` and the same for `ctrl_reset`,
-at commit 4bea16e, about a second each. Tagged: logic. In the wake case the first read was taken
+at commit 8869af7, about a second each. Tagged: logic. In the wake case the first read was taken
 29.0 ns after SLEEP fell (logic, with the stand-in's delays). The transistor figure is the wake
 bench's `t_wake_ns`.
 
 `make ctrl` gives 63 cells for `bailrail_ctrl` (22 latches, 4 flops, one tie cell) and 15 for
 `bailrail_wake`, where there were 62 and 15 before `awake_fall` and the strobe gates. Run H3-3 is
 `signoff sim signoff/bailrail.toml access --corner tt -j 2` at commit e039108, whose controller
-netlists are those of 4bea16e. Tagged: schematic.
+netlists are those of 8869af7. Tagged: schematic.
 
 | Point | t_access_ns | precharge_margin_ns | bit_errors |
 |---|---|---|---|
@@ -224,7 +226,8 @@ netlists are those of 4bea16e. Tagged: schematic.
 The planted fault `tests/faults/latch_open_under_wordline.patch` drops WLR from the gated
 controller's latch enable. The latches then open at the falling edge while the row is still open,
 and the bench reports 552 failures, nearly all of them an address moving under an open wordline
-(`tclsh benches/ctrl_logic.tcl ctrl_bench` on a patched copy of commit 4bea16e). The faults check of
+(`tclsh benches/ctrl_logic.tcl ctrl_bench` on a patched copy of commit e039108, whose RTL is that
+of 8869af7). The faults check of
 signoff was not run here, because it starts with a clean run of every bench.
 
 ## Known limits
