@@ -32,13 +32,16 @@ Each cell has its own ptap under the VSS rail and its own ntap under the VDDA ra
 point lies 1.6 um from a tie. The array mirrors the cell left to right on odd columns and top to bottom on
 odd rows, so every rail, tap and well is shared with a neighbour and all gates keep one direction.
 
+`make layout` prints the cell and the array it draws. The figures below are from run A4 (`make layout`
+at commit 50ceba8), tagged extracted as figures of the drawn layout.
+
 | Figure | Value |
 |---|---|
 | cell pitch along the wordline | 4.28 um |
-| cell pitch along the bitline | 3.00 um |
-| cell area | 12.84 um2 |
-| array with the dummy ring (18 x 18 cells) | 77.0 x 54.0 um |
-| array with straps and pins | 81.4 x 55.0 um |
+| cell pitch along the bitline | 3.04 um |
+| cell area | 13.01 um2 |
+| array with the dummy ring (18 x 18 cells) | 77.04 x 54.72 um |
+| array with straps and pins | 81.44 x 55.72 um |
 
 Mirrored columns put two bitlines of neighbouring columns face to face. Without a shield these two lines
 coupled by 9 fF, half of a bitline's capacitance, so in a checkerboard read the bitline that should stay
@@ -93,7 +96,7 @@ from the bench at tt. The estimates are those that `cells/loads.tcl` held at tha
 | VDDA | 298.08 fF | 281.73 fF | | |
 
 BLB0 carries 14.43 fF of wire. The estimates assumed a 2.8 x 1.8 um cell and 0.2 fF/um, while the drawn
-cell is 4.28 x 3.00 um and the bitline runs beside its shield, so the bitline and wordline wires are about
+cell is 4.28 x 3.04 um and the bitline runs beside its shield, so the bitline and wordline wires are about
 twice the estimate. The per-cell device loads are smaller than estimated (0.20 fF on a bitline, 0.42 fF on
 a wordline), so the wordline total ends up close.
 
@@ -196,8 +199,15 @@ offer no geometry operations to Tcl.
 | TM2.bR | space beside TopMetal2 wider than 5 um over a run above 50 um (5 um) |
 
 The distance to a tie is found by bisection on the area reached by the ties, grown by an inscribed
-128-sided circle, so a figure can come out long by 0.03 % but never short. `make rules` runs the check on
-the array at commit 57e98fe, in 8 s:
+128-sided circle, so a figure can come out long by 0.03 % but never short. For the spacing rules each
+shape's wide part is measured against every other shape whole, within a window around it. We measure
+against the whole neighbour because a neighbour cut into its own wide and narrow pieces splits the facing
+edge at the step, and each piece alone can fall short of the run. A 0.5 um Metal1 line 0.20 um from a
+neighbour whose width steps from 0.35 to 0.20 um along a 1.2 um run (`tests/cases/rules/metal1_step.cif`)
+was passed that way, while the kit's deck reports M1.e on it. A layout with no shape on any of the layers
+measured stops the check, since it would otherwise pass every rule with nothing measured.
+
+`make rules` runs the check on the array. Run A4 (commit 50ceba8) took 4.7 s:
 
 | Rule | Worst figure | Violations |
 |---|---|---|
