@@ -204,7 +204,8 @@ shape's wide part is measured against every other shape whole, within a window a
 against the whole neighbour because a neighbour cut into its own wide and narrow pieces splits the facing
 edge at the step, and each piece alone can fall short of the run. A 0.5 um Metal1 line 0.20 um from a
 neighbour whose width steps from 0.35 to 0.20 um along a 1.2 um run (`tests/cases/rules/metal1_step.cif`)
-was passed that way, while the kit's deck reports M1.e on it. A layout with no shape on any of the layers
+was passed that way, while the kit's deck reports M1.e on it (run A5, the kit's `run_drc.py` with its
+metal1 table on a GDS copy of the case). A layout with no shape on any of the layers
 measured stops the check, since it would otherwise pass every rule with nothing measured.
 
 `make rules` runs the check on the array. Run A4 (commit 50ceba8) took 4.7 s:
