@@ -1,20 +1,30 @@
 `timescale 1ns/1ps
 
-// model bench: retention leakage, a checkerboard held at the yield rail, and the 4 kB projection
+// model bench: retention current, a checkerboard held at the yield rail, and the 4 kB DRV
 module model_tb #(
   parameter real    VDD_VOLTS   = 1.2,
   parameter real    VRET_VOLTS  = 0.55,
-  parameter real    YIELD_VOLTS = 0.53,
+  parameter real    YIELD_VOLTS = 0.50,
   parameter integer YIELD_BITS  = 32768,
   parameter real    TEMP        = 27.0,
+  parameter real    T_CLK_Q     = 6.0,
   parameter real    DRV_MEAN    = 0.1,
   parameter real    DRV_SIGMA   = 0.01,
+  parameter real    DRV_SIGMA_BOUND = 0.011,
   parameter integer SEED        = 1,
   parameter real    LEAK_IS     = 6e-5,
   parameter real    LEAK_LAMBDA = 0.03,
   parameter real    LEAK_VB     = 0.4,
   parameter real    LEAK_IG     = 3e-14,
-  parameter real    LEAK_VG     = 0.2
+  parameter real    LEAK_VG     = 0.2,
+  parameter real    TERM_V_LOW  = 0.50,
+  parameter real    TERM_V_HIGH = 0.60,
+  parameter real    COL_I_LOW   = 0.0,
+  parameter real    COL_I_HIGH  = 0.0,
+  parameter real    HA_I_LOW    = 0.0,
+  parameter real    HA_I_HIGH   = 0.0,
+  parameter real    HR_I_LOW    = 0.0,
+  parameter real    HR_I_HIGH   = 0.0
 );
 
   logic CLK = 0, RST_N = 0, CE = 0, WE = 0, SLEEP = 0;
@@ -29,8 +39,10 @@ module model_tb #(
   logic [15:0] expected;
 
   bailrail #(
-    .TEMP(TEMP), .DRV_MEAN(DRV_MEAN), .DRV_SIGMA(DRV_SIGMA), .SEED(SEED),
-    .LEAK_IS(LEAK_IS), .LEAK_LAMBDA(LEAK_LAMBDA), .LEAK_VB(LEAK_VB), .LEAK_IG(LEAK_IG), .LEAK_VG(LEAK_VG)
+    .T_CLK_Q(T_CLK_Q), .TEMP(TEMP), .DRV_MEAN(DRV_MEAN), .DRV_SIGMA(DRV_SIGMA), .SEED(SEED),
+    .LEAK_IS(LEAK_IS), .LEAK_LAMBDA(LEAK_LAMBDA), .LEAK_VB(LEAK_VB), .LEAK_IG(LEAK_IG), .LEAK_VG(LEAK_VG),
+    .TERM_V_LOW(TERM_V_LOW), .TERM_V_HIGH(TERM_V_HIGH), .COL_I_LOW(COL_I_LOW), .COL_I_HIGH(COL_I_HIGH),
+    .HA_I_LOW(HA_I_LOW), .HA_I_HIGH(HA_I_HIGH), .HR_I_LOW(HR_I_LOW), .HR_I_HIGH(HR_I_HIGH)
   ) dut (.*);
 
   function automatic logic [15:0] checkerboard(input integer row);
@@ -58,7 +70,12 @@ module model_tb #(
     // reset leaves the macro in retention
     #12 RST_N = 1;
     #1;
-    $display("leak_model_na = %.6g", dut.i_array * 1e9);
+    if (!dut.leak_valid)
+      $fatal(1, "the retention rail %.3f V or %.1f C lies outside the leakage law's range", VRET_VOLTS, TEMP);
+    $display("leak_model_na = %.6g", dut.i_vret * 1e9);
+    $display("array_model_na = %.6g", dut.i_array * 1e9);
+    $display("columns_model_na = %.6g", dut.columns_current(VRET_VOLTS) * 1e9);
+    $display("headers_model_na = %.6g", dut.headers_current(VRET_VOLTS) * 1e9);
 
     // wake, write the checkerboard
     edge_then(0, 0, 0, 0);
@@ -92,10 +109,8 @@ module model_tb #(
     $display("bits_checked = %0d", checked);
     $display("bits_lost = %0d", errors);
     $display("yield_rail_mv = %.1f", YIELD_VOLTS * 1e3);
-    $display("drv_margin_sigma = %.3f", (YIELD_VOLTS - DRV_MEAN) / DRV_SIGMA);
-    $display("yield_4kb_pct = %.6f", 100.0 * dut.retention_yield(YIELD_BITS, YIELD_VOLTS));
-    $display("fail_bits_per_million_log10 = %.2f", dut.log10_failing_bits(1e6, YIELD_BITS, YIELD_VOLTS));
-    $display("fail_bits_per_million = %.3e", 10.0 ** dut.log10_failing_bits(1e6, YIELD_BITS, YIELD_VOLTS));
+    $display("drv_4kb_mv = %.2f", dut.drv_quantile(YIELD_BITS, DRV_SIGMA_BOUND) * 1e3);
+    $display("drv_4kb_margin_mv = %.2f", (YIELD_VOLTS - dut.drv_quantile(YIELD_BITS, DRV_SIGMA_BOUND)) * 1e3);
     $finish;
   end
 

@@ -3,15 +3,16 @@
 // Real-number model of the bailrail macro, a 16x16 SRAM whose array drops onto VRET in retention.
 // Cycles, sleep and wake follow the controller edge by edge, and a read drives Q T_CLK_Q after its edge.
 // Every bit has its own data-retention voltage and loses its data while the array rail is below it.
-// The array's leakage follows a subthreshold and tunnelling law fitted to bitcell simulations.
+// The retention current from VRET is the cells' leakage, from a law fitted to bitcell simulations,
+// plus the column periphery's load less what HA and HR inject, each known at two rails.
 
 module bailrail #(
-  parameter real    T_CLK_Q     = 6.99,      // ns
+  parameter real    T_CLK_Q     = 6.0,       // ns
   parameter real    TEMP        = 27.0,      // C
 
   // per-bit DRV, normal
-  parameter real    DRV_MEAN    = 0.08960,   // V
-  parameter real    DRV_SIGMA   = 0.01236,   // V
+  parameter real    DRV_MEAN    = 0.1,       // V
+  parameter real    DRV_SIGMA   = 0.02,      // V
   parameter integer SEED        = 1,
 
   // one cell's leakage from its rail, fitted at tt
@@ -19,7 +20,23 @@ module bailrail #(
   parameter real    LEAK_LAMBDA = 0.0288,
   parameter real    LEAK_VB     = 0.4036,    // V
   parameter real    LEAK_IG     = 3.467e-14, // A
-  parameter real    LEAK_VG     = 0.1875     // V
+  parameter real    LEAK_VG     = 0.1875,    // V
+
+  // fitted range of the law
+  parameter real    LEAK_V_MIN  = 0.45,      // V
+  parameter real    LEAK_V_MAX  = 0.65,      // V
+  parameter real    LEAK_T_MIN  = -20.0,     // C
+  parameter real    LEAK_T_MAX  = 85.0,      // C
+
+  // retention terms outside the array at two rails: column load, HA and HR injection
+  parameter real    TERM_V_LOW  = 0.50,      // V
+  parameter real    TERM_V_HIGH = 0.60,      // V
+  parameter real    COL_I_LOW   = 5.9e-10,   // A
+  parameter real    COL_I_HIGH  = 6.7e-10,   // A
+  parameter real    HA_I_LOW    = 1.4e-10,   // A
+  parameter real    HA_I_HIGH   = 1.5e-10,   // A
+  parameter real    HR_I_LOW    = -3e-12,    // A
+  parameter real    HR_I_HIGH   = -3.5e-12   // A
 ) (
   input  logic        CLK, RST_N, CE, WE, SLEEP,
   input  logic [3:0]  A,
@@ -44,6 +61,8 @@ module bailrail #(
   real rail;
   real temp_c;
   real i_array;
+  real i_vret;
+  logic leak_valid;
 
   logic ce_l, we_l, sleep_l, awake_l;
   logic [3:0] a_l;
@@ -75,6 +94,32 @@ module bailrail #(
     return CELLS * cell_leakage(volts, celsius);
   endfunction
 
+  function automatic logic in_fitted_range(input real volts, input real celsius);
+    return volts >= LEAK_V_MIN && volts <= LEAK_V_MAX && celsius >= LEAK_T_MIN && celsius <= LEAK_T_MAX;
+  endfunction
+
+  // A term that keeps its sign is exponential in the rail, one that changes sign linear.
+  function automatic real rail_term(input real low_amps, input real high_amps, input real volts);
+    real share;
+    share = (volts - TERM_V_LOW) / (TERM_V_HIGH - TERM_V_LOW);
+    if (low_amps * high_amps > 0.0)
+      return low_amps * (high_amps / low_amps) ** share;
+    return low_amps + (high_amps - low_amps) * share;
+  endfunction
+
+  function automatic real columns_current(input real volts);
+    return rail_term(COL_I_LOW, COL_I_HIGH, volts);
+  endfunction
+
+  function automatic real headers_current(input real volts);
+    return rail_term(HA_I_LOW, HA_I_HIGH, volts) + rail_term(HR_I_LOW, HR_I_HIGH, volts);
+  endfunction
+
+  // current drawn from the VRET pin in retention
+  function automatic real vret_current(input real volts, input real celsius);
+    return array_leakage(volts, celsius) + columns_current(volts) - headers_current(volts);
+  endfunction
+
   // retention yield
   // ln of the normal upper tail Q(z), kept in logs so that it does not underflow far out. The
   // Chebyshev fit of erfc is good to 1.2e-7 relative at any z >= 0 (Numerical Recipes, erfcc).
@@ -90,21 +135,24 @@ module bailrail #(
     return $ln(0.5) + $ln(t) - x * x + poly;
   endfunction
 
-  function automatic real ln_bit_loss(input real volts);
-    return ln_upper_tail((volts - DRV_MEAN) / DRV_SIGMA);
+  // z with Q(z) = p, by bisection on ln Q, for 0 < p < 0.5
+  function automatic real upper_tail_quantile(input real p);
+    real low, high, middle;
+    low = 0.0;
+    high = 40.0;
+    repeat (60) begin
+      middle = 0.5 * (low + high);
+      if (ln_upper_tail(middle) > $ln(p))
+        low = middle;
+      else
+        high = middle;
+    end
+    return 0.5 * (low + high);
   endfunction
 
-  // Every bit of the instance must hold, so the yield is (1 - p)^bits. The series keeps ln(1 - p)
-  // exact where 1 - p rounds to 1.
-  function automatic real retention_yield(input integer bits, input real volts);
-    real p, ln_hold;
-    p = $exp(ln_bit_loss(volts));
-    ln_hold = p < 1e-6 ? -p - p * p / 2.0 : $ln(1.0 - p);
-    return $exp(bits * ln_hold);
-  endfunction
-
-  function automatic real log10_failing_bits(input real instances, input integer bits, input real volts);
-    return $log10(instances * bits) + ln_bit_loss(volts) / $ln(10.0);
+  // DRV that one bit in 'bits' exceeds, with the given sigma
+  function automatic real drv_quantile(input integer bits, input real sigma);
+    return DRV_MEAN + upper_tail_quantile(1.0 / bits) * sigma;
   endfunction
 
   // per-bit DRV
@@ -122,7 +170,13 @@ module bailrail #(
   // array rail and leakage
   always @* rail = (hdr_on ? VDD : VRET) - VSS;
 
-  always @(rail, temp_c) i_array = array_leakage(rail, temp_c);
+  // The law holds only over its fitted rails and temperatures, so outside them (VDD while awake)
+  // the leakage figures read -1 and leak_valid is low.
+  always @(rail, temp_c, hdr_on) begin
+    leak_valid = in_fitted_range(rail, temp_c);
+    i_array = leak_valid ? array_leakage(rail, temp_c) : -1.0;
+    i_vret = leak_valid && !hdr_on ? vret_current(rail, temp_c) : -1.0;
+  end
 
   task automatic lose_weak_bits;
     for (int i = 0; i < BITS; i++)

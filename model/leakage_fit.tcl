@@ -239,6 +239,11 @@ proc leakage::measures {log names {celsius {}}} {
     set text [read $stream]
     close $stream
     foreach line [split $text \n] {
+        # A floating node (a sense amplifier's tail with its rail off) warns during the operating
+        # point and the run goes on, so that warning alone is let through.
+        if {[regexp -nocase {^\s*warning: singular matrix:\s+check node \S+\s*$} $line]} {
+            continue
+        }
         foreach pattern $error_patterns {
             if {[regexp -nocase -- $pattern $line]} {
                 error "$log: [string trim $line]"
@@ -285,37 +290,64 @@ proc leakage::figures {text names} {
     return $found
 }
 
-# DRV mean and sigma of a corner, in volts, from the table of the drv bench's mismatch runs
-proc leakage::drv_statistics {path corner} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
+# A term of the retention current known at two rails, between and near them. A current that keeps
+# its sign is taken as exponential in the rail, as leakage is; one that changes sign as linear.
+proc leakage::rail_term {low_volts low_amps high_volts high_amps volts} {
+    foreach value [list $low_volts $low_amps $high_volts $high_amps $volts] {
+        if {![string is double -strict $value]} {
+            error "rail term: '$value' is not a number"
+        }
     }
-    set stream [open $path]
-    set number 0
-    set result {}
-    while {[gets $stream line] >= 0} {
-        incr number
-        set line [string trim $line]
-        if {$line eq {} || [string index $line 0] eq "#"} {
+    if {$high_volts <= $low_volts} {
+        error "rail term: the rails $low_volts and $high_volts V are not in order"
+    }
+    set share [expr {($volts - $low_volts) / ($high_volts - $low_volts)}]
+    if {$low_amps * $high_amps > 0.0} {
+        return [expr {$low_amps * ($high_amps / $low_amps) ** $share}]
+    }
+    return [expr {$low_amps + ($high_amps - $low_amps) * $share}]
+}
+
+# Upper end of the 95 % confidence interval of a sigma estimated from count samples, from the
+# chi-square quantile in the Wilson-Hilferty form (within 0.1 % of the tables from 10 samples up).
+proc leakage::sigma_bound {sigma count} {
+    if {![string is double -strict $sigma] || $sigma < 0.0} {
+        error "sigma bound: '$sigma' is not a sigma"
+    }
+    if {![string is integer -strict $count] || $count < 3} {
+        error "sigma bound: '$count' samples are too few"
+    }
+    set freedom [expr {$count - 1}]
+    set spread [expr {2.0 / (9.0 * $freedom)}]
+    set quantile [expr {$freedom * (1.0 - $spread - 1.6448536 * sqrt($spread)) ** 3}]
+    return [expr {$sigma * sqrt($freedom / $quantile)}]
+}
+
+# Model and parameters of one device of a subcircuit, as "model w=... l=..."
+proc leakage::device {netlist subckt instance} {
+    if {![file isfile $netlist]} {
+        error "$netlist: no such file"
+    }
+    set stream [open $netlist]
+    set text [string map [list "\n+" " "] [read $stream]]
+    close $stream
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} {
             continue
         }
-        if {[llength $line] != 4 || ![string is double -strict [lindex $line 1]]
-                || ![string is double -strict [lindex $line 2]] || ![string is double -strict [lindex $line 3]]} {
-            close $stream
-            error "$path:$number: expected a corner and three numbers"
-        }
-        if {[lindex $line 0] eq $corner} {
-            lassign $line -> mean sigma
-            if {$sigma <= 0.0} {
-                close $stream
-                error "$path:$number: the DRV sigma of $corner must be positive"
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [string equal -nocase [lindex $words 1] $subckt]
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && $first eq [string tolower $instance]} {
+            if {[llength $words] < 6} {
+                error "$netlist: $instance of $subckt is not a MOS instance"
             }
-            set result [list [expr {$mean / 1000.0}] [expr {$sigma / 1000.0}]]
+            return [lrange $words 5 end]
         }
     }
-    close $stream
-    if {$result eq {}} {
-        error "$path: no DRV statistics for corner $corner"
-    }
-    return $result
+    error "$netlist: no $instance in subcircuit $subckt"
 }
