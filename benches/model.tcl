@@ -15,6 +15,7 @@ set columns 16
 set yield_volts 0.50
 set yield_bits 32768
 set drv_draws 200
+set drv_celsius 85
 set half_period 5e-9
 
 # wake and controller outputs that stay high in retention; the others are low
@@ -218,7 +219,7 @@ proc access_deck {path header netlist vdd columns} {
 }
 
 proc main {} {
-    global root fit_temperatures fit_rails term_rails columns yield_volts yield_bits drv_draws half_period
+    global root fit_temperatures fit_rails term_rails columns yield_volts yield_bits drv_draws drv_celsius half_period
     set header [need SIGNOFF_HEADER]
     set netlist [need SIGNOFF_NETLIST]
     set folder [need SIGNOFF_DIR]
@@ -287,8 +288,14 @@ proc main {} {
         "VRET at $vret V"]
 
     # DRV statistics from the fit
+    # The fit runs at 85 C at every corner, where the DRV is highest. Its subthreshold window also
+    # stops being exponential enough at -20 C for the fit to accept it.
     set drv_folder [file join $folder drv]
-    if {[catch {exec python3 [file join $root model drv.py] --dir $drv_folder 2>@1} output]} {
+    file mkdir $drv_folder
+    set drv_header [file join $drv_folder header.spice]
+    write_file $drv_header [list [string trimright [read_text $header]] ".temp $drv_celsius"]
+    if {[catch {exec python3 [file join $root model drv.py] --dir $drv_folder --header $drv_header \
+            --temp $drv_celsius 2>@1} output]} {
         error "model/drv.py failed: $output"
     }
     set drv [leakage::figures $output {drv_mean_mv drv_sigma_mv}]

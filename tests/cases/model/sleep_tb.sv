@@ -31,6 +31,9 @@ module sleep_tb;
     @(posedge CLK) #1;
     show("wake2_ready", READY);
     show("wake2_q", Q);
+    $display("awake_i_array = %.6g", dut.i_array);
+    $display("awake_i_vret = %.6g", dut.i_vret);
+    $display("awake_leak_valid = %0d", dut.leak_valid);
 
     CE = 1; WE = 1; A = 3; D = 16'h1234;
     @(posedge CLK) #1;
@@ -45,6 +48,8 @@ module sleep_tb;
     @(posedge CLK) #1;
     show("sleep_q", Q);
     $display("sleep_rail_mv = %.1f", dut.rail * 1e3);
+    $display("sleep_leak_valid = %0d", dut.leak_valid);
+    $display("sleep_i_vret_na = %.6g", dut.i_vret * 1e9);
     $finish;
   end
 
