@@ -266,8 +266,9 @@ The 3-sigma DRV at 85 C at every corner, from the fit and from the drv bench:
 | sf_cold | 131.3 | 129.1 | 121.7 |
 | fs_hot | 194.0 | 194.0 | 171.3 |
 
-The fit is tagged model (run F3) and the bench extracted (run D6, the statistics in
-`model/drv_mismatch.txt`). The budget leaves out noise on the rail faster than the benches' settling,
+The fit is tagged model (run F3) and the bench extracted (run D6). The real-number model takes its
+per-bit DRV from the same fit, made again at 85 C at every corner inside its own bench, and gives
+the DRV of a 4 kB instance from it (see the Retention yield section of the model's description). The budget leaves out noise on the rail faster than the benches' settling,
 soft errors and any DRV tail heavier than normal. Section 3.1 of the same paper notes that the critical
 charge of a cell held near its DRV is a fraction of a femtocoulomb, so a design exposed to particle
 strikes needs more margin or error correction.
@@ -276,7 +277,7 @@ strikes needs more margin or error correction.
 
 | Run | Command | Commit | What it gives |
 |---|---|---|---|
-| D6 | `tclsh model/drv_table.tcl`, which runs `signoff sim signoff/bailrail.toml drv --corner CORNER -j 2` at every corner (40 samples, 85 C) | 726c079 | DRV statistics at 85 C, extracted |
+| D6 | `signoff sim signoff/bailrail.toml drv --corner CORNER -j 2` at every corner (40 samples, 85 C) | 726c079 | DRV statistics at 85 C, extracted |
 | D7 | `signoff sim signoff/bailrail.toml drv --corner CORNER --samples 0 --at temp=27,85 -j 2`, tt and fs_hot | de6608c | DRV of the matched cell, extracted |
 | D8 | `signoff sim signoff/bailrail.toml drv --corner CORNER --at temp=27 -j 2`, tt and fs_hot | de6608c | DRV statistics at 27 C, extracted |
 | F3 | `signoff sim signoff/bailrail.toml drv_fit --corner CORNER --at temp=27,85 -j 2`, every corner | de6608c | slope factors, DRV of the matched cell and 3-sigma DRV, model |
