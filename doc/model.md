@@ -61,12 +61,14 @@ where a term changes sign between the two rails (`rail_term`). The model keeps t
 
 HA and HR are simulated alone, biased as the design holds them in retention, and not inside the
 headers block. The model therefore states which paths the headers should have, and any other path
-that the headers' netlist grows shows up as a difference from the macro.
+that the headers' netlist grows shows up as a difference from the macro, as the planted fault
+`discharge_on_vdda` below does.
 
 The terms that matter depend on the corner. At ss_cold the cells draw only 42.6 pA and the columns
 25.7 pA, so the columns' term is 39 % of the pin current there, against 4 to 15 % at the other corners.
 HA and HR together push back between 0.7 % (fs_hot) and 2.5 % (ss_cold) of it. HR alone is a few
-picoamperes at every corner, and at ff_hot it changes sign between 0.50 and 0.60 V (run H2-1).
+picoamperes at every corner, and at ff_hot it changes sign between 0.50 and 0.60 V (run H2-1,
+model).
 
 ### Leakage law
 
