@@ -4,7 +4,8 @@ Design review
 The plan was worked through twice before any circuit existed, with only the specification and the
 plan at hand, by taking concrete cases through it step by step. The first pass gave the findings O1 to
 B5, the second the cases R1 to R4. The first cut was then reviewed from its runs, which gave the
-cases G1 to Q1 and changed the architecture (the controller is now split across two rails). Each row
+cases G1 to Q1 and changed the architecture (the controller is now split across two rails). A review
+of the claims of runs C9 and C10 gave E1 to E9. Each row
 gives the failing case, its severity, what the design does about it, and the bench or run that covers
 it now. Figures named here come from the runs listed in the README's results table.
 
@@ -253,4 +254,115 @@ split controller, which is a change of architecture.
        could miss.
      - None in the circuit. The README gives Q's hold time after those edges, with the input timing
        and loads of the benches.
-     - pattern benches (Q sampled at the end of each cycle).
+     - pattern_crit reads row 15 into the sleep edge and prints q_hold_sleep_ns at every corner
+       (see E9). The reset edge's hold is not measured.
+
+Review of the claims of runs C9 and C10
+---------------------------------------
+
+Every row was met in runs C9 and C10, but a review of those runs and of the code found claims that
+were weaker than they read. The cases below were taken through the design again, and each now has a
+run or test of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Coverage and status
+   * - E1
+     - high
+     - The critical netlist was one extracted cell repeated 31 times plus capacitors typed into
+       cells/loads.tcl. The real cells' wiring was counted twice (BL15 22.4 fF of typed and cell
+       load against 14.8 fF of extracted wire) and no coupling between lines was present, so losing
+       the Metal2 shield would have gone unseen.
+     - ``make all`` extracts the drawn array and ``cells/crit_section.tcl`` writes the critical
+       section from it: the kept cells (a list, row 15 and column 15 today) keep their six devices,
+       every other cell keeps its two access devices with both storage nodes on VSS, and every
+       extracted capacitor stays. The typed array loads are gone.
+     - tests/test_crit_section.py on a small extracted-style array; access, pattern_crit, wake,
+       power_up and macro_write run on the section at every corner they name (runs H1-1 to H1-10
+       compare it with the old top, doc/array_layout.md).
+   * - E2
+     - high
+     - The model_leakage row compared the leakage law with itself: the law was fitted at each
+       corner's own temperature and at 0.55 V, and the reference was 324 copies of the fitted cell,
+       so the error was the fit's misfit at a fit point.
+     - The reference is the macro's own current from VRET in retention at 0.55 V. The model's
+       terms (the cell law, the column periphery on VDDA, HA and HR) are fitted by block runs at the
+       same corner at 0.45, 0.50, 0.60 and 0.65 V, never at 0.55 V. The controllers are left out of
+       the reference, with their outputs held at their retention levels, because the full macro did
+       not settle in time (doc/failures.md). Neither controller draws from VRET.
+     - model at every corner (run H2-1, worst 2.13 % at ss_cold); tests/test_model.py.
+   * - E3
+     - medium
+     - The model took its DRV statistics from a table of one commit at 85 C for every corner, its
+       access time from a constant of 6.99 ns, and gave the 4 kB yield as a 25-sigma extrapolation.
+       Its leakage law was also evaluated at the active rail, outside its fit.
+     - The model bench runs the DRV fit at the corner's process (at 85 C, where DRV is highest,
+       because the fit does not converge at -20 C) and a block run of the strobe driver and sense
+       amplifier for the access time. The 4 kB figure is the DRV at the 32768-bit quantile with
+       sigma at its 95 % bound, and its margin to 0.50 V. The law reads invalid outside 0.45 to
+       0.65 V and -20 to 85 C.
+     - model at every corner (run H2-1: worst 4 kB DRV 216.4 mV, 283.6 mV below 0.50 V, fs_hot);
+       tests/test_model.py. The model's access time leaves out the controller's delay to SAE, so
+       it reads about 0.4 ns short of the access bench (doc/model.md).
+   * - E4
+     - medium
+     - dummy_rows_on_vdda patches the layout script and also breaks LVS, so it is a layout fault,
+       and the macro had one circuit fault where two are asked for.
+     - dummy_rows_on_vdda is listed as the layout fault. A second circuit fault is planted in the
+       headers, a block that is not drawn: the VDDP discharge device wired to VDDA
+       (discharge_on_vdda), which drains the array rail in retention.
+     - signoff runs every fault. Run H2-2 at tt: the macro drew 1834 nA from VRET against the
+       model's 8.26 nA, and model_leakage fails; run H2-3 does the same for the layout fault.
+   * - E5
+     - high
+     - The macro benches simulate the plain synthesised controller, while the flow signs off a
+       placed design with a clock tree and hold buffers. The simulated netlist was never timed, and
+       the awake_l latch closed on the same edge that moved AWAKE, through the WDEN term.
+     - The awake_l latch is replaced by a flop that takes AWAKE at the falling edge and clears with
+       AWAKE (awake_fall). The ctrl_sta bench times exactly the netlists that the benches simulate,
+       with an ideal clock, at the slow and fast Liberty corners with the 5 % derate, under the
+       flow's own SDC and report script.
+     - ctrl_sta rows ctrl_sim_setup_slow, ctrl_sim_hold_slow, ctrl_sim_setup_fast and
+       ctrl_sim_hold_fast (run H3-2); ctrl_bench and ctrl_reset; tests/test_ctrl_sta.py. The
+       -0.07 ns hold was not reproduced here (+0.18 ns with an ideal clock before the change).
+   * - E6
+     - medium
+     - The SDC disabled every inferred clock-gating check but four gates' (the timer's only
+       inferred checks, so none was left), while doc/controller.md said the gates kept theirs.
+       Without the list the AWAKE to WLEN gate path failed by -4.69 ns.
+     - The gates of WLEN_RAW, SAE and SAER get data checks of their enable against CLK. The
+       inferred checks at the WDEN_RAW gate and at the latch enables are kept. The isolation gate of
+       WDEN, READY into the WLEN_RAW gate, and DONE and WLR into the strobe enables are excepted by
+       name, each with its reason in the SDC.
+     - ctrl_flow and ctrl_sta (runs H3-1 and H3-2). In the routed design the timer breaks a loop
+       at the WDEN_RAW gate and infers no check there, which stays open in signoff/pending.
+   * - E7
+     - medium
+     - layout/rule_check.py passed a 0.5 um Metal1 line 0.20 um from a neighbour whose width steps
+       from 0.35 to 0.20 um along a 1.2 um run (the kit's deck reports M1.e), and passed a layout
+       with none of the layers it measures.
+     - Each wide part is measured against every other shape whole, and a layout with no shape on
+       any measured layer stops the check.
+     - tests/test_rule_check.py with tests/cases/rules/metal1_step.cif and no_layers.cif; ``make
+       rules`` in CI (run A4: the drawn array unchanged, 0 violations).
+   * - E8
+     - low
+     - No document said why the macro has no stability or start-up analysis.
+     - The README and the datasheet state that the macro has no feedback amplifier and no
+       self-biased block, and name the power-up bench as its start-up from its supplies.
+     - power_up rows at ff_hot, both supply orders.
+   * - E9
+     - low
+     - Stale figures: a 3.00 um pitch and 12.84 um2 in the layout notes where the build draws 3.04 um
+       and 13.01 um2, the controller's slacks of an older commit, and a Q hold after the sleep edge
+       from the first cut.
+     - The layout notes take their figures from ``make layout`` (run A4), doc/controller.md from
+       runs H3-1 and H3-2, and pattern_crit now reads row 15 into the sleep edge and prints
+       q_hold_sleep_ns at every corner, which the README and the datasheet quote.
+     - pattern_crit at every corner, both patterns.
