@@ -259,3 +259,75 @@ Fix: the deck measures BL15 and BLB15 on their own and takes the difference in a
 It then ran at ss_cold and ff_hot.
 Run: `signoff sim CONFIG sae_split --corner ss_cold,ff_hot` on the draft with par() and
 on the deck of commit c1fe765.
+
+## Hold sample of Q taken across the sleep edge
+
+Symptom: with the critical program reading row 15 into the sleep edge, pattern_crit at tt, pat = 0
+reported 8 bit errors, all of kind hold, and no pre or wake error.
+Cause: the stimulus takes a second sample of Q at the end of the cycle after every read, expecting
+the word to hold. After a sleep edge ISO pulls Q low by design, so the eight ones of row 15 read 0.
+Fix: no hold sample is taken across a sleep or reset edge. The bench measures Q's hold time after
+the sleep edge instead (q_hold_sleep_ns, 0.513 ns in that run).
+Run: `signoff sim signoff/bailrail.toml pattern_crit --corner tt --at pat=0` at commit b5cb3af.
+
+## Full macro in retention did not finish for the model's reference
+
+Symptom: two scratch runs of the whole macro held in retention at tt, one from `.ic` and one with
+`uic`, were stopped after 15 minutes with no result. A third, with `.nodeset`, settled with every cell
+at 0.195 V and drew 1.5 uA through HR.
+Cause: likely that the cell states are not held through the full macro's operating point. The cause
+was not pinned down.
+Fix: the model bench simulates the macro without its two controller instances, whose outputs are held
+at their retention levels (neither controller draws from VRET). It takes 20 to 40 s a corner.
+Run: scratch decks at tt before commit 42a0a7f.
+
+## Model reference with VSS floating
+
+Symptom: current flowed back into VRET (-1.04 nA) and the ground nodes sat at 4.95 mV in the reduced
+reference deck.
+Cause: the macro body's VSS net was not tied to ground.
+Fix: a 0 V source from VSS to ground.
+Run: scratch deck at tt before commit 42a0a7f.
+
+## DRV fit stops in the cold
+
+Symptom: `model/drv.py` inside the model bench stopped at ss_cold (-20 C) with "pmos 0.260/0.120 um:
+the current departs from an exponential by 10 %".
+Cause: the subthreshold window of the fit is not exponential enough at -20 C.
+Fix: the model bench runs the fit at 85 C at every corner, where DRV is highest, so the cold corners
+take the hot DRV.
+Run: `signoff sim signoff/bailrail.toml model --corner ss_cold,ff_hot -j 2` at commit 42a0a7f.
+
+## Model access measure found no edge
+
+Symptom: `t_q_rise ... rise=2 failed` in the model bench's access block run at tt.
+Cause: Q powered up high, so the first strobe made no transition.
+Fix: the measures start after the second and third strobes.
+Run: `signoff sim signoff/bailrail.toml model --corner tt` on the working tree before commit 42a0a7f.
+
+## Controller flow stopped in clock tree synthesis
+
+Symptom: ctrl_flow at commit 9517136 failed at 4_1_cts with STA-2204 "get_property is not an object".
+Cause: the SDC's clock-tracing helper looked at the net before the clock tree's buffers instead of
+after them, and asked for the name of an empty result.
+Fix: the helper traces through the buffers and checks the net at the end of the chain (d770339).
+Run: ctrl_flow at d770339 met every row.
+
+## Loop breaking dropped clock-gating checks
+
+Symptom: the checks of the WLEN_RAW and WDEN_RAW gates were missing from the flow's report, and
+READY into the cycle gate was untimed on the simulated netlists.
+Cause: OpenSTA breaks the loops through the latch enables where it chooses, and the routed and the
+plain netlist break differently.
+Fix: dynamic loop breaking and a data check of our own on the WLEN_RAW gate (bd40649, e039108). READY
+into that gate then showed -4.73 ns. It is a false path by the wake sequence and is excepted by name.
+Run: `signoff sim signoff/bailrail.toml ctrl_sta` and ctrl_flow at those commits.
+
+## OpenROAD crashed or hung on the timing report
+
+Symptom: ctrl_flow at a203a79 failed with a segfault in openroad while reporting a gated-clock path.
+Rerunning the report on the same design with two threads crashed about one time in three, and one run
+hung for over 10 minutes at full load.
+Cause: OpenROAD 26Q2 with dynamic loop breaking on two threads.
+Fix: the report and the repair after the clock tree run on one thread (8869af7).
+Run: 15 of 15 report runs and two flow runs clean at 8869af7.
