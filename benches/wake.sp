@@ -3,10 +3,6 @@
 .include ../macro/bailrail_crit.spice
 .include stim/wake.inc
 
-* Truncation error allowed at three times ngspice's default, which cuts the run by a third. The
-* first wake after reset stopped at this setting in some runs of the other macro benches.
-.option trtol=21
-
 .param vsup={vdd}
 .param vret=0.55
 .param pat=0

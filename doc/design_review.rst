@@ -315,10 +315,12 @@ run or test of its own.
      - dummy_rows_on_vdda patches the layout script and also breaks LVS, so it is a layout fault,
        and the macro had one circuit fault where two are asked for.
      - dummy_rows_on_vdda is listed as the layout fault. A second circuit fault is planted in the
-       headers, a block that is not drawn: the VDDP discharge device wired to VDDA
-       (discharge_on_vdda), which drains the array rail in retention.
-     - signoff runs every fault. Run H2-2 at tt: the macro drew 1834 nA from VRET against the
-       model's 8.26 nA, and model_leakage fails; run H2-3 does the same for the layout fault.
+       headers, a block that is not drawn: the VDDC discharge device with its drain on VRET
+       (controller_discharge_on_vret), which drains the retention pin.
+     - signoff runs every fault at every corner. Run H2-4: the macro drew 42 to 64 uA from VRET
+       against the model's nanoamperes at all five corners, and model_leakage fails; run H2-3 does
+       the same for the layout fault at tt. A first choice, the VDDP discharge device on VDDA, left
+       the ss_cold run without an operating point in run C11 and was replaced.
    * - E5
      - high
      - The macro benches simulate the plain synthesised controller, while the flow signs off a

@@ -331,3 +331,31 @@ hung for over 10 minutes at full load.
 Cause: OpenROAD 26Q2 with dynamic loop breaking on two threads.
 Fix: the report and the repair after the clock tree run on one thread (8869af7).
 Run: 15 of 15 report runs and two flow runs clean at 8869af7.
+
+## Headers fault left the model bench without an operating point
+
+Symptom: in run C11 the fault discharge_on_vdda (the VDDP discharge device wired to VDDA) was not
+caught. Its model run at ss_cold stopped with "Dynamic gmin stepping failed", so model_leakage gave no
+value there instead of failing. The other four corners failed the row (79 to 99.96 % error).
+Cause: with VDDA drained in retention, gmin stepping, true gmin stepping and source stepping all failed
+at ss_cold, and the bench refuses a run that falls back on a transient operating point, as it must. The
+same deck started with `uic` gave 745 nA, but `uic` left the clean design unsettled after 2 us (675
+then 648 nA at ss_cold), so the bench keeps its operating point.
+Fix: the circuit fault is now the VDDC discharge device with its drain on VRET
+(controller_discharge_on_vret), which fails the row at all five corners with an operating point at each.
+Run: C11 (.ci/run of commit 6a9b9da); the failing deck rerun by hand with `uic` and with more gmin and
+source steps; run H2-4 on a patched copy of 6a9b9da.
+
+## Wake bench stopped at trtol 21 with the new controller
+
+Symptom: in run C11 the wake bench at ss_cold, -20 C stopped with "Timestep too small ... trouble with
+node sup" at 46.3 ns, on the wake, so wake_time and wake_pattern gave no value there. The same deck had
+run through at this setting since run C3.
+Cause: the deck takes three times ngspice's default truncation tolerance, which the first wakes of the
+other macro benches already could not take. Run H1-8, the critical section with the earlier
+controller, ran through at it, so the likely trigger is the controller's new falling-edge AWAKE flop,
+which moves the wake's edges.
+Fix: the wake bench runs at ngspice's default trtol, as pattern_crit, access and retention do. It then
+gives 35.53 ns and no bit wrong at ss_cold, -20 C, in 8.3 minutes instead of about 4.
+Run: `signoff sim signoff/bailrail.toml wake --corner ss_cold --at temp=-20` at commit 6a9b9da, as it
+stands and with trtol 7.

@@ -62,7 +62,7 @@ where a term changes sign between the two rails (`rail_term`). The model keeps t
 HA and HR are simulated alone, biased as the design holds them in retention, and not inside the
 headers block. The model therefore states which paths the headers should have, and any other path
 that the headers' netlist grows shows up as a difference from the macro, as the planted fault
-`discharge_on_vdda` below does.
+`controller_discharge_on_vret` below does.
 
 The terms that matter depend on the corner. At ss_cold the cells draw only 42.6 pA and the columns
 25.7 pA, so the columns' term is 39 % of the pin current there, against 4 to 15 % at the other corners.
@@ -230,14 +230,18 @@ between temperatures. The scratch sweep above covers the temperatures in between
 | sf_cold | 16.77 | 0.02310 | 355.1 | 348.5 | 409.1 |
 | fs_hot | 61.56 | 0.02897 | 379.7 | 110.4 | 219.1 |
 
-Two planted faults are caught by this row. Each was run as
-`signoff sim signoff/bailrail.toml model --corner tt -j 1` on a copy of commit 2f96421 with its patch
-applied (and `make layout` for the layout fault). With the VDDP discharge device wired to VDDA
-(`discharge_on_vdda`, run H2-2) the macro drew 1834 nA from VRET against the model's 8.262 nA, an
-error of 99.55 %. With the dummy rows' wordlines drawn to VDDA (`dummy_rows_on_vdda`, run H2-3) it
-drew 1665 nA, an error of 99.50 %. Both figures are tagged schematic for the macro and model for the
-model, and the clean design's error at tt is the 0.01 % above. Neither fault was run at the other
-corners.
+Two planted faults are caught by this row. With the VDDC discharge device's drain on VRET instead of
+VDDC (`controller_discharge_on_vret`, run H2-4: `signoff sim signoff/bailrail.toml model` at every
+corner on a copy of commit 6a9b9da with the patch applied) the macro drew 42.4 to 64.0 uA from VRET, and the
+error was 98.8 % (ff_hot) to 100.0 % (ss_cold). With the dummy rows' wordlines drawn to VDDA
+(`dummy_rows_on_vdda`, run H2-3: the same at tt on a copy of commit 2f96421 with `make layout`) it
+drew 1665 nA, an error of 99.50 %. The macro figures are tagged schematic and the model's model, and
+the clean design's error at tt is the 0.01 % above. The layout fault was not run at the other corners
+here, and signoff runs both faults at every corner.
+
+A first circuit fault, the VDDP discharge device wired to VDDA (run H2-2 at tt: 1834 nA against
+8.262 nA), was dropped after run C11. At ss_cold ngspice found no operating point with it, and the bench
+stopped without a figure instead of failing the row (doc/failures.md).
 
 ## Retention yield of a 4 kB instance
 
