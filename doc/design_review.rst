@@ -284,8 +284,9 @@ run or test of its own.
        every other cell keeps its two access devices with both storage nodes on VSS, and every
        extracted capacitor stays. The typed array loads are gone.
      - tests/test_crit_section.py on a small extracted-style array; access, pattern_crit, wake,
-       power_up and macro_write run on the section at every corner they name (runs H1-1 to H1-10
-       compare it with the old top, doc/array_layout.md).
+       power_up and macro_write run on the section at every corner they name, all met in run C12
+       (runs H1-1 to H1-10 compare it with the old top, doc/array_layout.md). The critical runs take
+       25 to 30 % longer, and CI is over its time (signoff/pending).
    * - E2
      - high
      - The model_leakage row compared the leakage law with itself: the law was fitted at each
@@ -296,7 +297,7 @@ run or test of its own.
        same corner at 0.45, 0.50, 0.60 and 0.65 V, never at 0.55 V. The controllers are left out of
        the reference, with their outputs held at their retention levels, because the full macro did
        not settle in time (doc/failures.md). Neither controller draws from VRET.
-     - model at every corner (run H2-1, worst 2.13 % at ss_cold); tests/test_model.py.
+     - model at every corner (runs H2-1 and C12, worst 2.13 % at ss_cold); tests/test_model.py.
    * - E3
      - medium
      - The model took its DRV statistics from a table of one commit at 85 C for every corner, its
@@ -319,8 +320,9 @@ run or test of its own.
        (controller_discharge_on_vret), which drains the retention pin.
      - signoff runs every fault at every corner. Run H2-4: the macro drew 42 to 64 uA from VRET
        against the model's nanoamperes at all five corners, and model_leakage fails; run H2-3 does
-       the same for the layout fault at tt. A first choice, the VDDP discharge device on VDDA, left
-       the ss_cold run without an operating point in run C11 and was replaced.
+       the same for the layout fault at tt, and both are caught in run C12. A first choice, the VDDP
+       discharge device on VDDA, left the ss_cold run without an operating point in run C11 and was
+       replaced.
    * - E5
      - high
      - The macro benches simulate the plain synthesised controller, while the flow signs off a
@@ -367,4 +369,5 @@ run or test of its own.
      - The layout notes take their figures from ``make layout`` (run A4), doc/controller.md from
        runs H3-1 and H3-2, and pattern_crit now reads row 15 into the sleep edge and prints
        q_hold_sleep_ns at every corner, which the README and the datasheet quote.
-     - pattern_crit at every corner, both patterns.
+     - pattern_crit at every corner, both patterns (run C12: 0.37 ns at ff_hot to 0.82 ns at
+       ss_cold).

@@ -35,30 +35,31 @@ simulates the whole circuit at transistor level in ngspice.
 
 ## Results
 
-Each figure is the worst over the corners and conditions of its row, from run **C9**, `.ci/run` of
-commit 9a1291e in a fresh clone with an empty HOME. The bitcell and the array are simulated from their
-extracted layout, and the periphery and controller from their SPICE and synthesised netlists. Tags:
+Each figure is the worst over the corners and conditions of its row, from run **C12**, `.ci/run` of
+commit 89d3c3f in a fresh clone with an empty HOME. The bitcell and the array are simulated from their
+extracted layout (the critical row and column from a section of the extracted array that the build
+writes), and the periphery and controller from their SPICE and synthesised netlists. Tags:
 **extracted** is a bench on the extracted cell alone, **schematic** a macro bench (extracted array
-and cells, schematic periphery, which signoff calls schematic), **model** the real-number model, and
+and cells, schematic periphery, which signoff calls schematic), **model** the real-number model (its row compares it with a macro bench), and
 **logic** the controller's RTL and flow.
 
 | Row | Limit | Worst figure | Where | Tag | Status |
 |---|---|---|---|---|---|
-| Read access, clock to last Q bit | at most 8 ns | 6.86 ns | ss_cold, 1.08 V, 85 C | schematic | met |
+| Read access, clock to last Q bit | at most 8 ns | 6.82 ns | ss_cold, 1.08 V, 85 C | schematic | met |
 | Hold SNM at 0.52 V, mean - 3 sigma of 40 | at least 50 mV | 142.6 mV | fs_hot | extracted | met |
 | Read SNM at 1.08 V, mean - 3 sigma of 40 | at least 60 mV | 152.6 mV | fs_hot | extracted | met |
 | Write margin at 1.08 V, mean - 3 sigma of 40 | at least 100 mV | 124.2 mV | sf_cold | extracted | met |
 | Retention over idle power, 0.55 V, 27 and 85 C | at most 35 % | 20.7 % | fs_hot, 85 C | schematic | met |
-| Wake to first correct read | at most 50 ns | 35.58 ns | ss_cold, -20 C | schematic | met |
+| Wake to first correct read | at most 50 ns | 35.53 ns | ss_cold, -20 C | schematic | met |
 | Bits wrong after the wake | 0 | 0 of 31 | ss_cold, -20 and 85 C | schematic | met |
-| Active power, checkerboard write and read | at most 200 uW | 190.4 uW | tt, 1.2 V, 27 C | schematic | met |
-| Model leakage against the transistors | within 25 % | 1.85 % | ss_cold | model | met |
+| Active power, checkerboard write and read | at most 200 uW | 190.0 uW | tt, 1.2 V, 27 C | schematic | met |
+| Model leakage against the transistors (VRET current in retention) | within 25 % | 2.13 % | ss_cold | model | met |
 | Full array, bits wrong (256 checked) | 0 | 0 of 256 in each pattern | tt, both patterns | schematic | met |
 | Critical row and column, bits wrong (31 checked) | 0 | 0 | all five corners, both patterns | schematic | met |
 | Controller bench, failed checks | 0 | 0 | | logic | met |
 | Controller reset test, unknown outputs | 0 | 0 | | logic | met |
 | Controller flow, routing violations | 0 | 0 | | logic | met |
-| Controller setup and hold slack, 5 % derate | at least 0 ns | 0.846 and 0.396 ns slow, 1.520 and 0.194 ns fast | | logic | met |
+| Controller setup and hold slack, 5 % derate | at least 0 ns | 0.878 and 0.156 ns slow, 1.538 and 0.126 ns fast | | logic | met |
 | Worst DRV of 40 at 85 C (stretch) | at most 300 mV | 116.3 mV | tt, 85 C | extracted | met |
 | Hold SNM at 0.45 V (stretch) | at least 30 mV | 111.6 mV | fs_hot | extracted | met |
 
@@ -68,45 +69,54 @@ Rows of our own, run with the specification's in the same sign-off:
 |---|---|---|---|---|
 | Row 15 written after a read, both ways, 5 mismatch samples: bits wrong | 0 | 0 | sf_cold | schematic |
 | Power-up: nodes out of the reset state, both supply orders, 5 samples | 0 | 0 | ff_hot | schematic |
-| Power-up: charge returned into VRET | at most 2 pC | 0.032 pC | ff_hot, VDD first | schematic |
+| Power-up: charge returned into VRET | at most 2 pC | 0.016 pC | ff_hot, VDD first | schematic |
 | Power-up: forward current into HR's well | at most 1 uA | 42.4 nA | ff_hot, VRET first | schematic |
-| Power-up: settled current sunk by a pin, VDD first | at most 1 uA | 16 pA | ff_hot | schematic |
+| Power-up: settled current sunk by a pin, VDD first | at most 1 uA | 15.5 pA | ff_hot | schematic |
+| Simulated controller netlists, setup and hold slack, 5 % derate, ideal clock | at least 0 ns | 1.161 and 0.199 ns slow, 1.655 and 0.086 ns fast | | logic |
 | Bitline capacitance of the extracted array (signoff/array.toml) | at most 20 fF | 18.47 fF | ss_cold | extracted |
 
-The three planted faults of `signoff/bailrail.toml` (write data swapped in the write driver, caught
-by read access; the dummy rows' wordlines drawn to VDDA, caught by the model's leakage row; the input
-latches opening under an open row, caught by the controller bench) and the drawn one of
-`signoff/array.toml` (a wordline drawn into the dummy column, caught by LVS) are each caught in C9.
-Both configurations end in SIGNOFF PASS in C9. `signoff/pending` still lists what lies outside
-signoff's checks and is open: the misses that `make crossings` found outside CI (doc/crossings.md)
-and the CI time budget (below).
+The planted faults are each caught in C12. `signoff/bailrail.toml` holds two circuit faults, one
+layout fault and one logic fault, and `signoff/array.toml` one more layout fault:
+
+| Fault | Kind | Slip | Caught by |
+|---|---|---|---|
+| writedrv_data_swapped | circuit (write driver) | data gates swapped, every column writes the inverse | read access |
+| controller_discharge_on_vret | circuit (headers) | the VDDC discharge device's drain on VRET instead of VDDC | the model's leakage row |
+| dummy_rows_on_vdda | layout (array script) | the dummy rows' wordlines drawn to VDDA | the model's leakage row |
+| latch_open_under_wordline | logic (controller) | input latches open under a still open row | controller bench |
+| wordline_into_dummy | layout (array script) | a wordline drawn on across the dummy column | LVS |
+
+Both configurations end in SIGNOFF PASS in C12. `signoff/pending` still lists what lies outside
+signoff's checks and is open: the misses that `make crossings` found outside CI (doc/crossings.md),
+the routed controller's unchecked WDEN_RAW gate (doc/controller.md) and the CI time budget (below).
 
 ![Full array at tt: writes, the sleep edge with VDDA falling to VRET, and the wake with every row read back](doc/plots/pattern_full.png)
 
-The plot is the full array at tt with the checkerboard (run C9, pattern_full, pat = 0), drawn by
+The plot is the full array at tt with the checkerboard (run C12, pattern_full, pat = 0), drawn by
 `benches/plot_waves.py`. Q0 to Q3 are offset by 1.4 V each. The drawn array is below, at the corner
 of the dummy ring (doc/array_layout.md).
 
 ![Corner of the drawn array: dummy ring, memory cells, wordlines on Metal3 and bitlines on Metal2](doc/plots/array_layout.png)
 
-Other figures of run C2, at their worst corner. The circuits have not changed since, and the benches
-only in their programs and solver tolerance.
+Other figures of run C12, at their worst corner:
 
-| Figure | Value | Where |
-|---|---|---|
-| Retention over idle power, lowest | 2.5 % | ss_cold, 27 C |
-| VDDL current in retention (always-on controller and HC) | 112 nA | ff_hot, 85 C |
-| HA, HP, HC and Q-stage current from VDD and VDDL in retention | 9.6, 4.0, 4.0 and 10.1 nA | ff_hot, 85 C |
-| Current into VRET in retention (signed) | +764 nA | ff_hot, 85 C |
-| Current into VRET while awake (signed, the pin sinks) | -0.54 nA | ff_hot, 85 C |
-| Charge returned into VRET on entry | 2.49 pC | ss_cold, 27 C |
-| VRET peak on entry | 553.3 mV | ff_hot, 27 C |
-| VDDP and VDDC drift over the last decade of the 20 ms hold | under 0.004 uV | every corner |
-| VDDA above VDD, peak over the whole run | 35.2 mV (critical netlist), 22.9 mV (full array), 26.2 mV (retention) | ff_hot; tt; ff_hot, 85 C |
-| Precharge margin, column 15 resolved to PRE_N falling | 1.22 ns (access), 0.52 ns (pattern_crit) | ss_cold; ff_hot |
-| Controller power in the active bench (left out of active power) | 107.3 uW | tt, 1.2 V, 27 C |
-| VDDA at the edge after the wake request | 100.0 % of VDD | ss_cold, -20 C |
-| Retention yield of a 4 kB instance at 0.53 V (model) | 100 %, DRV margin 25.0 sigma | fs_hot |
+| Figure | Value | Where | Tag |
+|---|---|---|---|
+| Retention over idle power, lowest | 3.85 % | ss_cold, 27 C | schematic |
+| VDDL current in retention (always-on controller and HC) | 112 nA | ff_hot, 85 C | schematic |
+| HA, HP, HC and Q-stage current from VDD and VDDL in retention | 9.6, 4.0, 4.0 and 10.1 nA | ff_hot, 85 C | schematic |
+| Current into VRET in retention (signed) | +764 nA | ff_hot, 85 C | schematic |
+| Current into VRET while awake (signed, the pin sinks) | -0.54 nA | ff_hot, 85 C | schematic |
+| Charge returned into VRET on entry | 2.49 pC | ss_cold, 27 C | schematic |
+| VRET peak on entry | 553.3 mV | ff_hot, 27 C | schematic |
+| VDDP and VDDC drift over the last decade of the 20 ms hold | under 0.005 uV | every corner | schematic |
+| VDDA above VDD, peak over the whole run | 36.3 mV (critical section), 22.8 mV (full array), 26.2 mV (retention) | ff_hot; tt; ff_hot, 85 C | schematic |
+| Precharge margin, column 15 resolved to PRE_N falling | 1.22 ns (access), 0.53 ns (pattern_crit) | ss_cold; ff_hot | schematic |
+| Q hold after the sleep edge, first bit to fall | 0.37 ns (ff_hot) to 0.82 ns (ss_cold) | pattern_crit, every corner | schematic |
+| Controller power in the active bench (left out of active power) | 110.0 uW | tt, 1.2 V, 27 C | schematic |
+| VDDA at the edge after the wake request | 100.0 % of VDD | ss_cold, -20 C | schematic |
+| DRV of a 4 kB instance at its 32768-bit quantile, sigma at its 95 % bound | 216.4 mV, 283.6 mV below 0.50 V | fs_hot | model |
+| Model's access time (half period and the strobe to Q of a block run) | 6.42 ns | ss_cold, 1.08 V | model |
 
 ## Using it
 
@@ -173,8 +183,9 @@ ISO drives Q low, PON turns HP and HC off and RET starts the handover from HA to
 gated part (bailrail_ctrl, on VDDC) then loses its rail, and the always-on part (bailrail_wake, on
 VDDL) holds WLEN, WDEN and PRE_N at 0. VDDP and VDDC are pulled to VSS. The header drivers make the
 handover a self-timed break-before-make from the single level RET, so the clock may stop right after
-the sleep edge. Q starts to fall 0.33 to 0.75 ns after a sleep or reset edge (pattern runs of the
-first cut, schematic), which is its hold time there. An edge that takes SLEEP low turns HR off and HA,
+the sleep edge. Q starts to fall 0.37 ns (ff_hot) to 0.82 ns (ss_cold) after a sleep edge
+(pattern_crit in run C12, schematic), which is its hold time there. The hold after a reset edge is not
+measured. An edge that takes SLEEP low turns HR off and HA,
 HP and HC on. The next edge releases CLAMP and ISO and raises READY, and the edge after that takes
 the first cycle. Q must be treated as undefined between the release and the first read (the
 amplifiers' latches are skewed so that they power up the same way, and in the first cut's full
@@ -207,7 +218,7 @@ rows in the table above).
 | `layout/` | the Magic scripts of the bitcell and the array, our own rule check, the wire-load reader and the layout plot |
 | `macro/` | the two tops, written by `tops.tcl` |
 | `rtl/`, `flow/` | the controller (gated and always-on parts, and a wrapper for the flow), its synthesis, SPICE writer and OpenROAD flow |
-| `model/` | the real-number model, its leakage fit, the DRV fit and the DRV statistics it reads |
+| `model/` | the real-number model, its leakage fit and the DRV fit |
 | `benches/` | the ngspice decks, the logic benches, their measurement scripts, and `stimulus.tcl` with the inputs it writes to `stim/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
@@ -215,17 +226,22 @@ rows in the table above).
 
 ## Wall time
 
-`doc/walltime.md` tabulates the wall time of every bench and corner of run C9, written by
-`doc/walltime.tcl`. The whole CI run took 33 minutes on 8 cores, of which 30.3 minutes were `signoff
-run` on the macro and 20 s on the array. The simulations sum to 198 minutes of one core, over the aim
-of 30 minutes and 150 core-minutes. Note that the host's speed varies between runs: runs C7 and C8,
-of the same benches, took 235 and 216 core-minutes.
+`doc/walltime.md` tabulates the wall time of every bench and corner of run C12, written by
+`doc/walltime.tcl`. The whole CI run took 49 minutes on 8 cores, of which 46 minutes were `signoff
+run` on the macro (42 minutes of benches and 4 of planted faults) and 18 s on the array. The
+simulations sum to 286 minutes of one core. That is over the aim of 30 minutes and 150 core-minutes,
+and over the 40 minutes that we hold CI to. Note that the host's speed varies between runs. Run C11,
+of the same benches but for the wake bench's tolerance and one fault, simulated 223 core-minutes and
+ran every bench that is common to both in about a fifth less time than C12.
 
-The ten critical pattern runs (10 to 12 minutes each, 109 minutes together) take most of the core
-time, and they still run at ngspice's default truncation tolerance, because every looser setting that
-we tried stopped one of them (doc/failures.md). With the retention, access and macro_write runs,
-which also stopped at looser settings, they took 152 core-minutes in C9, so the budget is out of reach
-with this solver. The full-array pattern runs and the active bench take ten times that tolerance
-between the rail switches and three times it at reset and wake (about 10 and 5 minutes each), and the
-wake bench three times it throughout (about 3 to 4 minutes). The budget is listed in
-`signoff/pending` as not met after three attempts.
+The ten critical pattern runs (15 to 19 minutes each, 166 minutes together) take most of the core
+time. They grew by 25 to 30 % (runs H1-2 against H1-5, C9 against C11) when the critical row and column
+moved onto the section of the extracted array, whose 586 lumped access devices the old typed loads
+did not have, and they still
+run at ngspice's default truncation tolerance, because every looser setting that we tried stopped
+one of them (doc/failures.md). The wake bench now runs at that tolerance too (7 to 9 minutes), after
+it stopped at three times it. The full-array pattern runs and the active bench take ten times that
+tolerance between the rail switches and three times it at reset and wake (about 11 and 5 minutes).
+In C12 the sign-off started its runs in the order of the rows, so the critical pattern runs started
+after the retention, wake and full-array runs and set the end of the run. The budget is listed in
+`signoff/pending` as not met.

@@ -66,7 +66,7 @@ Inputs must therefore be valid before the rising edge and held a short time afte
 | Input hold after CLK rising | 0.3 ns min | | all macro benches |
 | CLK rising to Q valid on a read | 8 ns max | ss, 1.08 V, -20 and 85 C | specification, measured figure in the README |
 | Q hold after a later write or idle cycle | until the next read | | pattern benches |
-| Q hold after a sleep or reset edge | 0.33 ns min | | run S1 (schematic) |
+| Q hold after a sleep edge | 0.37 ns min | ff_hot; 0.82 ns at ss_cold | run C12 (schematic) |
 
 The latches close when their enable falls, which a scratch run (L1) puts 0.23 ns after CLK crosses half
 rail at ss_cold. In the same run an input that starts to change 0.18 ns after that crossing is no longer
@@ -80,9 +80,12 @@ Read access is measured from CLK at half rail to the last Q bit within 10 % of i
 specification holds it to 8 ns at the slow corner and 1.08 V, and the README gives the figure of the
 latest sign-off run.
 
-A sleep or reset edge drives Q low through the isolation gate. In the pattern benches of run S1
-(schematic) Q started to fall 0.33 to 0.75 ns after that edge, so a master that samples Q at the sleep
-edge still sees the last read word.
+A sleep or reset edge drives Q low through the isolation gate. The critical pattern bench reads row
+15 into the sleep edge, so Q holds eight ones there, and measures from CLK at half rail until the
+eight bits together have lost a tenth of VDD (q_hold_sleep_ns). That is no later than the first bit
+falls by a tenth. In run C12 (schematic, every corner and both patterns) Q started to fall 0.37 ns
+(ff_hot) to 0.82 ns (ss_cold) after that edge, so a master that samples Q at the sleep edge still
+sees the last read word. The hold after a reset edge was not measured.
 
 ## Sleep and wake
 
@@ -108,8 +111,8 @@ Two edges and a read give about 9 + 20 + 7 ns, and the README gives the measured
 again before edge 2, the macro returns to retention at the next edge.
 
 Between edge 2 and the first read Q is undefined. The amplifiers' output latches are skewed so that
-they power up the same way every time, and in run S1 every bit read 1 there, but a design must not rely
-on that value.
+they power up the same way every time, and in the first cut's pattern runs (run S1) every bit read 1
+there, but a design must not rely on that value.
 
 ## Reset and power-up
 
@@ -290,11 +293,12 @@ strikes needs more margin or error correction.
 | R2 | `signoff sim signoff/bailrail.toml retention --corner ss_cold,ff_hot,sf_cold,fs_hot -j 2` | de6608c | charge and current into VRET, extracted array |
 | R1 | `signoff sim signoff/bailrail.toml retention` | 9b0652e | entry charge before the VDDA decoupling, schematic |
 | L1 | scratch ngspice deck: the gated controller of `make ctrl` at ss, -20 C, on an ideal 1.08 V rail, with A0 falling at 26 delays after CLK | de6608c | input latch closing, schematic, not kept |
-| S1 | `signoff run signoff/bailrail.toml` | 3e108f1 | Q after a sleep edge, Q before the first read, schematic |
+| S1 | `signoff run signoff/bailrail.toml` | 3e108f1 | Q before the first read, schematic |
+| C12 | `.ci/run` in a fresh clone | 89d3c3f | Q hold after the sleep edge, schematic |
 | P1 | `signoff sim signoff/bailrail.toml power_up -j 3` | a5561e4 | power-up in both orders, schematic periphery and extracted cells |
 | B1 | `signoff sim signoff/bailrail.toml ctrl_bench --corner tt -j 1` and the same for `ctrl_reset` | 3613cae | reset state, logic |
 | F1 | `signoff sim signoff/bailrail.toml ctrl_flow --corner tt -j 1` | 3613cae | input timing of the controller, logic |
 
 The circuit, the layout and the benches are the same in 726c079 and de6608c. Run S1 predates the
-resized cell, the split controller and the extracted array, so its figures stand until the next whole
-sign-off run gives them again.
+resized cell, the split controller and the extracted array, so its figure of Q before the first read
+stands until a bench measures it again.

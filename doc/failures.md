@@ -359,3 +359,13 @@ Fix: the wake bench runs at ngspice's default trtol, as pattern_crit, access and
 gives 35.53 ns and no bit wrong at ss_cold, -20 C, in 8.3 minutes instead of about 4.
 Run: `signoff sim signoff/bailrail.toml wake --corner ss_cold --at temp=-20` at commit 6a9b9da, as it
 stands and with trtol 7.
+
+## Tests beside the sign-off rewrote the layout it read
+
+Symptom: with `make test` started in the background beside `signoff run`, the array configuration
+failed within a minute. DRC, LVS and extraction each reported "build/layout/array.gds is not a
+readable layout: Unexpected end-of-file".
+Cause: `make test` depends on `all`, whose phony `layout` step draws the array again, so Magic was
+rewriting array.gds while signoff read it.
+Fix: none kept. CI runs the tests before the sign-off again, as it did (both commits reverted).
+Run: .ci/run of commit 418adb9, stopped after the array configuration failed.

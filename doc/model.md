@@ -173,8 +173,8 @@ worse of the two transitions, from the strobe's input at half rail to Q within 1
 `T_CLK_Q` is that delay plus the 5 ns half period, since the amplifiers fire at the falling edge.
 
 The figure leaves out the controller's delay from the falling CLK edge to SAE_L, so it reads below the
-macro's read access. At ss_cold and -20 C it is 6.42 ns in run H2-1 (model), against 6.86 ns for the
-macro at ss_cold, 1.08 V and 85 C in the sign-off run C9 (schematic).
+macro's read access. At ss_cold and -20 C it is 6.42 ns in run H2-1 (model), against 6.82 ns for the
+macro at ss_cold, 1.08 V and 85 C in the sign-off run C12 (schematic).
 
 | Corner | SAE to Q (ns) | `T_CLK_Q` (ns) |
 |---|---|---|
@@ -220,7 +220,8 @@ The worst error is 2.13 % at ss_cold, against the specification's 25 %. The thre
 columns are the terms of the equation above, and the model is their sum with HA and HR taken off. The
 compared rail lies between the fit's rails and between the periphery terms' rails, but each corner's
 temperature is one of the fit temperatures, so the comparison tests the law between rails and not
-between temperatures. The scratch sweep above covers the temperatures in between.
+between temperatures. Only the scratch sweep above, made on the cell before its resize, looked at
+the temperatures in between.
 
 | Corner | I_S (uA) | lambda | V_B (mV) | I_G (fA) | V_G (mV) |
 |---|---|---|---|---|---|
