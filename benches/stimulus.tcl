@@ -19,8 +19,13 @@ set input_delay 0.3
 set sleep_delay 1.0
 set sample_at 9.5
 
-# Checkerboard word of row r: bit c is (r + c) mod 2, inverted by {pat} in the bench.
+# Checkerboard word of row r: bit c is (r + c) mod 2, inverted by {pat} in the bench. Form L is the
+# inverse pattern with column 15 set to leak most on a read of row 15: row 15 holds 1 there and every
+# other row 0, so the high bitline faces 15 cells that pull it down.
 proc base_bit {form row bit} {
+    if {$form eq "L" && $bit == 15} {
+        return [expr {$row == 15}]
+    }
     set value [expr {($row + $bit) % 2}]
     return [expr {$form eq "P" ? $value : 1 - $value}]
 }
@@ -53,7 +58,8 @@ proc fail {message} {
 #   sleep           SLEEP high, CE low
 #   wake ?ROW?      SLEEP falls 1 ns after the preceding edge, with a read of ROW already requested
 #   stop NS         the clock holds its level after this edge (high, or low with "stop NS low");
-#                   "stop NS end" holds it high to the end of the run
+#                   "stop NS end" holds it high to the end of the run. A read just before a stop
+#                   high is sampled that much later.
 #   mark NAME       a time mark t_NAME at the next cycle's edge, for the bench's windows
 #   ce ROW          CE high with a read of ROW, held through the wake (the master waits for READY)
 #   loose NS        the truncation tolerance is relaxed NS ns after the last edge (see below)
@@ -99,6 +105,11 @@ proc program {name} {
             for {set row 0} {$row < 15} {incr row} { lappend cycles [list read $row wake] }
             lappend cycles idle
         }
+        clock_high {
+            # a read with the ordinary high phase, then one with the clock held high for 1 us
+            lappend cycles reset idle idle {mark first} {read 15 pre} idle {mark second} {read 15 pre} \
+                {stop 1000} idle idle
+        }
         access {
             lappend cycles reset idle idle {read 15 pre} {write 15 P} {mark first} {read 15 pre} \
                 {write 15 N} {mark second} {read 15 pre} idle
@@ -124,7 +135,11 @@ proc program {name} {
 }
 
 proc netlist_of {name} {
-    return [expr {$name in {pattern_crit wake access} ? "crit" : "full"}]
+    return [expr {$name in {pattern_crit wake access clock_high} ? "crit" : "full"}]
+}
+
+proc start_form {name} {
+    return [expr {$name eq "clock_high" ? "L" : "N"}]
 }
 
 # Each input is a list of {time value} breakpoints, one new value per change.
@@ -151,8 +166,9 @@ proc write_program {name} {
     set samples {}
     set checks {}
 
-    # every row starts as the inverse pattern
-    for {set row 0} {$row < 16} {incr row} { set stored($row) N }
+    # every row starts as the inverse pattern, or the program's own start state
+    set start [start_form $name]
+    for {set row 0} {$row < 16} {incr row} { set stored($row) $start }
 
     set edge $period
     set pending_read {}
@@ -183,6 +199,10 @@ proc write_program {name} {
                 break
             }
             if {$level eq "high"} {
+                if {$pending_read ne ""} {
+                    set sample [lindex $samples end]
+                    lset samples end end [expr {[lindex $sample end] + $hold}]
+                }
                 set clock [lrange $clock 0 end-2]
                 lappend clock [list [expr {$last + 5.0 + $hold}] $high] [list [expr {$last + 5.0 + $hold + $clock_edge}] 0]
             }
@@ -278,11 +298,11 @@ proc write_program {name} {
         lappend lines "V$signal [string tolower $signal]_src 0 PWL($points)"
         lappend lines "R$signal [string tolower $signal]_src $signal 1k"
     }
-    lappend lines "" "* initial state: the inverse pattern, held on the retention rail"
+    lappend lines "" [expr {$start eq "N" ? "* initial state: the inverse pattern, held on the retention rail" : "* initial state: the inverse pattern with column 15 leaking most on row 15, on the retention rail"}]
     for {set row 0} {$row < 16} {incr row} {
         for {set bit 0} {$bit < 16} {incr bit} {
             if {![real_cell $netlist $row $bit]} { continue }
-            set base [base_bit N $row $bit]
+            set base [base_bit $start $row $bit]
             lappend lines ".ic v([cell_node $row $bit q])=[bit_expression $base vret] v([cell_node $row $bit qb])=[bit_expression [expr {1 - $base}] vret]"
         }
     }
@@ -355,7 +375,7 @@ proc write_program {name} {
     }
 }
 
-set names [expr {$argc ? $argv : {pattern_full pattern_crit wake access active retention}}]
+set names [expr {$argc ? $argv : {pattern_full pattern_crit wake access clock_high active retention}}]
 foreach name $names {
     write_program $name
 }

@@ -126,3 +126,34 @@ def test_bad_arguments_fail_clearly(tmp_path):
     assert done.returncode != 0 and "usage" in done.stderr
     done = tcl("macro/tops.tcl", "extra")
     assert done.returncode != 0 and "usage" in done.stderr
+
+
+def clock_points(name):
+    stimulus = (ROOT / "benches" / "stim" / f"{name}.inc").read_text()
+    pwl = re.search(r"^VCLK \S+ 0 PWL\((.*)\)$", stimulus, re.MULTILINE).group(1).split()
+    return [(float(pwl[i].rstrip("n")), pwl[i + 1]) for i in range(0, len(pwl), 2)]
+
+
+def test_clock_high_read_is_sampled_after_its_falling_edge():
+    # the second read's rising edge is at 60 ns and the clock is held high 1 us after it
+    points = clock_points("clock_high")
+    falls = [time for (time, level), (_, before) in zip(points[1:], points) if level == "0" and before != "0"]
+    held = [time for time in falls if time > 60]
+    assert held[0] == 1065.1
+    stimulus = (ROOT / "benches" / "stim" / "clock_high.inc").read_text()
+    # every bit of the held read is sampled 4.5 ns after the held high phase, none before it
+    assert re.search(r"meas tran s2_15 find v\(Q15\) at=1069.5n", stimulus)
+    assert not re.search(r"meas tran s2_\d+ find v\(Q\d+\) at=69.5n", stimulus)
+
+
+def test_clock_high_column_leaks_against_row_15():
+    stimulus = (ROOT / "benches" / "stim" / "clock_high.inc").read_text()
+    states = dict(re.findall(r"v\(xdut\.xarr\.x(\d+)_15_q\)=\{vret\*(pat|\(1-pat\))\}", stimulus))
+    assert len(states) == 16
+    # at pat 0 row 15 holds 1 and the other 15 rows hold 0 in column 15
+    assert states.pop("15") == "(1-pat)"
+    assert set(states.values()) == {"pat"}
+    checks = (ROOT / "benches" / "stim" / "clock_high.checks").read_text().splitlines()
+    assert "s0_15 pre 1" in checks and "s2_15 pre 1" in checks
+    # the rest of row 15 keeps the inverse checkerboard
+    assert "s0_14 pre 0" in checks and "s0_13 pre 1" in checks
