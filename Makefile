@@ -31,7 +31,7 @@ layout:
 # the critical section, written from the extracted array
 crit: layout
 	signoff extract signoff/array.toml array
-	tclsh cells/crit_section.tcl build/extracted/array.spice build/crit/array_crit.spice BL15 BLB15 WL15 VDDA BL0
+	tclsh cells/crit_section.tcl build/extracted/array.spice build/crit/array_crit.spice BL15 BLB15 WL15 VDDA BL0 RBL WLR
 
 # our own measurement of LU.b and the wide-metal spacing rules on the drawn array
 rules: layout

@@ -127,6 +127,47 @@ proc netlist_of {name} {
     return [expr {$name in {pattern_crit wake access} ? "crit" : "full"}]
 }
 
+# programs that measure the read split and the wordline width on their reads of row 15
+proc measures_split {name} {
+    return [expr {$name in {pattern_crit access}}]
+}
+
+# Split at SAE on column 15 as the cell drives it (positive when the cell's low side is the lower
+# bitline) and the width of WL15 at half rail, for each read of row 15 as {edge base}, with the
+# smallest split and the widest wordline over them.
+proc split_measures {reads} {
+    set lines [list "" "* read split at SAE on column 15 and width of WL15 on each read of row 15"]
+    lappend lines ".save v(xdut.sae) v(xdut.bl15) v(xdut.blb15) v(xdut.wl15)"
+    set splits {}
+    set widths {}
+    set index 0
+    foreach read $reads {
+        lassign $read edge base
+        incr index
+        set name r15_$index
+        set strobe [format %.6gn [expr {$edge + 4.0}]]
+        set before [format %.6gn [expr {$edge - 1.0}]]
+        # a stored 1 holds BL high and pulls BLB low
+        set sign [expr {$base ? "(1-2*pat)" : "(2*pat-1)"}]
+        lappend lines ".meas tran ${name}_bl find v(xdut.bl15) when v(xdut.sae)='vsup/2' rise=1 td=$strobe"
+        lappend lines ".meas tran ${name}_blb find v(xdut.blb15) when v(xdut.sae)='vsup/2' rise=1 td=$strobe"
+        lappend lines ".meas tran ${name}_split_mv param='(${name}_bl-${name}_blb)*$sign*1000'"
+        lappend lines ".meas tran ${name}_wl_rise when v(xdut.wl15)='vsup/2' rise=1 td=$before"
+        lappend lines ".meas tran ${name}_wl_fall when v(xdut.wl15)='vsup/2' fall=1 td=$before"
+        lappend lines ".meas tran ${name}_wl_ns param='(${name}_wl_fall-${name}_wl_rise)*1e9'"
+        lappend splits ${name}_split_mv
+        lappend widths ${name}_wl_ns
+    }
+    set smallest [lindex $splits 0]
+    set widest [lindex $widths 0]
+    foreach split [lrange $splits 1 end] width [lrange $widths 1 end] {
+        set smallest "min($smallest,$split)"
+        set widest "max($widest,$width)"
+    }
+    lappend lines ".meas tran split_sae_mv param='$smallest'" ".meas tran wl_read_ns param='$widest'"
+    return $lines
+}
+
 # Each input is a list of {time value} breakpoints, one new value per change.
 proc drive {signal time value} {
     global waves input_edge
@@ -150,6 +191,7 @@ proc write_program {name} {
     set tolerances {}
     set samples {}
     set checks {}
+    set row15_reads {}
 
     # every row starts as the inverse pattern
     for {set row 0} {$row < 16} {incr row} { set stored($row) N }
@@ -258,6 +300,9 @@ proc write_program {name} {
         }
         if {$op eq "read"} {
             set row [lindex $cycle 1]
+            if {$row == 15} {
+                lappend row15_reads [list $edge [base_bit $stored($row) $row 15]]
+            }
             set kind [expr {[llength $cycle] > 2 ? [lindex $cycle 2] : "pre"}]
             lappend samples [list $index $kind $row $stored($row) [expr {$edge + $sample_at}]]
             incr index
@@ -289,10 +334,13 @@ proc write_program {name} {
     # the switched rails start discharged, as the macro is held in reset
     lappend lines ".ic v(xdut.vddp)=0 v(xdut.vddc)=0"
     # The dummy ring holds a 0, so no cell starts balanced. Its nodes carry these names as labels in
-    # the drawn array.
-    if {$netlist eq "full"} {
-        foreach cell [loads::ring_cells] {
-            set dummy [string tolower [lindex $cell 0]]
+    # the drawn array. A replica cell's QB is VDDA.
+    foreach cell [loads::ring_cells] {
+        set dummy [string tolower [lindex $cell 0]]
+        if {$netlist ne "full" && ![crit::keeps_dummy $dummy]} { continue }
+        if {[lindex $cell end] eq "bitcell_replica"} {
+            lappend lines ".ic v(xdut.xarr.x${dummy}_q)=0"
+        } else {
             lappend lines ".ic v(xdut.xarr.x${dummy}_q)=0 v(xdut.xarr.x${dummy}_qb)={vret}"
         }
     }
@@ -344,6 +392,11 @@ proc write_program {name} {
         }
     }
     if {[llength $tolerances]} { lappend lines ".endc" }
+    if {[measures_split $name]} {
+        if {![llength $row15_reads]} { fail "$name: no read of row 15 to measure the split on" }
+        if {[llength $tolerances]} { fail "$name: the split is measured only in a program without pauses" }
+        lappend lines {*}[split_measures $row15_reads]
+    }
 
     file mkdir [file join $here stim]
     foreach {suffix content} [list inc $lines checks $table] {

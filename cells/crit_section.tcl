@@ -6,8 +6,9 @@ source [file join [file dirname [file normalize [info script]]] loads.tcl]
 namespace eval crit {
     # Kept cells: {row R}, {column C} or {cell ID}. Rows are 0 to 15 and the dummy rows dt and db,
     # columns 0 to 15 and the dummy columns dl and dr, and an ID is a cell's extracted name without
-    # its x (15_3, dl_b). A numeric row or column holds memory cells only.
-    variable keep {{row 15} {column 15}}
+    # its x (15_3, dl_b). A numeric row or column holds memory cells only. The replica column (dl)
+    # is kept whole, because RBL must fall at its own rate to close the read wordline.
+    variable keep {{row 15} {column 15} {column dl}}
 
     variable rails {VSS VDDA}
     variable models {sg13_lv_nmos n sg13_lv_pmos p}
@@ -24,6 +25,18 @@ proc crit::keeps_cell {row column} {
         lassign $entry kind which
         if {($kind eq "row" && $which eq $row) || ($kind eq "column" && $which eq $column)
                 || ($kind eq "cell" && $which eq "${row}_$column")} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# true when the kept list holds dummy cell ID (dl_3, db_0)
+proc crit::keeps_dummy {cell} {
+    set side [lindex [split $cell _] 0]
+    foreach entry $crit::keep {
+        lassign $entry kind which
+        if {($kind in {row column} && $which eq $side) || ($kind eq "cell" && $which eq $cell)} {
             return 1
         }
     }
@@ -150,8 +163,10 @@ proc crit::parse_capacitor {where fields line} {
 }
 
 # Role of a device in its cell: access, pulldown or pullup, as {cell role node}, where node is the
-# storage node an access device reaches.
-proc crit::classify {device} {
+# storage node an access device reaches. A replica cell's QB is VDDA, so its far access device
+# touches no storage node and comes back as {"" shorted ""}, as does any device whose channel is
+# shorted onto one net outside the cells.
+proc crit::classify {device replicas} {
     lassign $device name drain gate source bulk model
     set cells {}
     foreach net [list $drain $gate $source] {
@@ -161,12 +176,15 @@ proc crit::classify {device} {
         }
     }
     set type [dict get $crit::models $model]
+    if {![llength $cells] && $drain eq $source && $type eq "n"} {
+        return [list "" shorted ""]
+    }
     if {[llength $cells] != 1} {
         fail "cannot classify $name: it touches the storage nodes of [expr {[llength $cells] ? [join $cells {, }] : {no cell}}]"
     }
     set cell [lindex $cells 0]
     set q x${cell}_q
-    set qb x${cell}_qb
+    set qb [expr {$cell in $replicas ? "VDDA" : "x${cell}_qb"}]
     set channel [lsort [list $drain $source]]
     if {$gate in [list $q $qb]} {
         set other [expr {$gate eq $q ? $qb : $q}]
@@ -240,24 +258,54 @@ proc crit::kept_cells {keep ports present} {
     return $kept
 }
 
+# cells whose Q is in the netlist and whose QB is not, because it is tied to VDDA
+proc crit::replica_cells {devices} {
+    set nodes [dict create]
+    foreach device $devices {
+        foreach net [lrange $device 1 3] {
+            if {[regexp {^x([a-z0-9]+_[a-z0-9]+)_(q|qb)$} $net -> cell node]} {
+                dict set nodes $cell $node 1
+            }
+        }
+    }
+    set replicas {}
+    dict for {cell found} $nodes {
+        if {![dict exists $found qb]} {
+            lappend replicas $cell
+        }
+    }
+    return $replicas
+}
+
 proc crit::write_section {extracted output keep nets} {
     lassign [read_netlist $extracted] ports devices capacitors
 
     # every device by cell and role
+    set replicas [replica_cells $devices]
     set roles [dict create]
     set classified {}
+    set shorted {}
     foreach device $devices {
-        lassign [classify $device] cell role node
+        lassign [classify $device $replicas] cell role node
+        if {$role eq "shorted"} {
+            lappend shorted [lindex $device end]
+            continue
+        }
         dict lappend roles $cell $role
         lappend classified [list $device $cell $role $node]
     }
     dict for {cell list} $roles {
+        set replica [expr {$cell in $replicas}]
         foreach role {access pulldown pullup} {
             set count [llength [lsearch -all $list $role]]
-            if {$count != 2} {
-                fail "cell $cell has $count $role devices, a 6T cell has 2"
+            set expected [expr {$replica && $role eq "access" ? 1 : 2}]
+            if {$count != $expected} {
+                fail "[expr {$replica ? "replica cell" : "cell"}] $cell has $count $role devices, $expected expected"
             }
         }
+    }
+    if {[llength $shorted] != [llength $replicas]} {
+        fail "[llength $shorted] devices with a shorted channel for [llength $replicas] replica cells"
     }
     set kept [kept_cells $keep $ports [dict keys $roles]]
 
@@ -322,6 +370,7 @@ proc crit::write_section {extracted output keep nets} {
         "* kept cells, [llength $kept]" {*}$kept_lines "" \
         "* lumped cells, $lumped_cells, as their access devices with both storage nodes on VSS" \
         {*}$lumped_lines "" \
+        "* far access devices of the replica cells, channel on VDDA" {*}$shorted "" \
         "* extracted capacitors, storage nodes of lumped cells on VSS" {*}$capacitor_lines "" \
         ".ends array_crit"]
 
@@ -333,9 +382,11 @@ proc crit::write_section {extracted output keep nets} {
     file rename -force $temporary $output
 
     puts "kept_cells = [llength $kept]"
+    puts "replica_cells = [llength $replicas]"
     puts "kept_devices = [llength $kept_lines]"
     puts "lumped_cells = $lumped_cells"
     puts "lumped_access_devices = [llength $lumped_lines]"
+    puts "shorted_devices = [llength $shorted]"
     puts "removed_devices = $removed"
     puts "capacitors = [llength $capacitor_lines]"
     puts "dropped_capacitors = $dropped"

@@ -10,6 +10,9 @@ namespace eval loads {
 
     # periphery control lines across 16 columns
     variable column_line_ff [expr {16 * $pitch_x_um * $wire_ff_per_um}]
+
+    # replica cells at the bottom of the left dummy column, on WLR
+    variable replica_cells 8
 }
 
 proc loads::ff {value} {
@@ -33,16 +36,24 @@ proc loads::farads {text} {
     return ""
 }
 
-# The dummy ring, as {name bitline bitline_bar}. The dummy rows sit on the real bitlines, the dummy
-# columns on their own pair held at VDDA. Row -1 is tagged B.
+# The dummy ring, as {name bitline bitline_bar wordline subcircuit}. The dummy rows sit on the real
+# bitlines, the right dummy column on a pair held at VDDA. The left column is the replica column: its
+# bitline is RBL and its bar is held at VDDA, and the replica cells at its bottom (rows 0 and up)
+# open on WLR. Row -1 is tagged B.
 proc loads::ring_cells {} {
+    variable replica_cells
     set cells {}
     for {set c 0} {$c < 16} {incr c} {
-        lappend cells [list DB_$c BL$c BLB$c] [list DT_$c BL$c BLB$c]
+        lappend cells [list DB_$c BL$c BLB$c VSS bitcell] [list DT_$c BL$c BLB$c VSS bitcell]
     }
     for {set r -1} {$r <= 16} {incr r} {
         set tag [expr {$r < 0 ? "B" : $r}]
-        lappend cells [list DL_$tag VDDA VDDA] [list DR_$tag VDDA VDDA]
+        if {$r >= 0 && $r < $replica_cells} {
+            lappend cells [list DL_$tag RBL VDDA WLR bitcell_replica]
+        } else {
+            lappend cells [list DL_$tag RBL VDDA VSS bitcell]
+        }
+        lappend cells [list DR_$tag VDDA VDDA VSS bitcell]
     }
     return $cells
 }

@@ -1,10 +1,17 @@
 * rowdec: static 4-to-16 decoder, wordline drivers, retention clamps and the replica row
-.subckt rowdec A0 A1 A2 A3 WLEN CLAMP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLR VDDP VSS
+.subckt rowdec A0 A1 A2 A3 WLEN WDEN RBL CLAMP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLR VDDP VSS
 
-* WLEN buffer, 17 row gates and the replica row
-* The controller drives only this pair, so the row drive is drawn from VDDP and counts as periphery.
-XIWA WLEN WLENN VDDP VSS rowdec_inv
+* WLEN buffer and the read detector, 16 row gates
+* The controller drives only these gates, so the row drive is drawn from VDDP and counts as periphery.
+* On a read the rows close once RBL falls through XIWA's trip point, and WDEN keeps them open for the
+* whole phase on a write.
+XIWA WLEN WDEN RBL WLENN VDDP VSS rowdec_detect
 XIWB WLENN WLENB VDDP VSS rowdec_enable
+
+* replica row enable from WLEN alone, so WLR stays up for the whole phase and its fall tells the
+* controller that every row is down
+XIWR WLEN WLENRN VDDP VSS rowdec_inv
+XIWS WLENRN WLENR VDDP VSS rowdec_inv
 
 * address complements
 XIA0 A0 AN0 VDDP VSS rowdec_inv
@@ -49,7 +56,9 @@ XROW14 PL2 PH3 WLENB CLAMP WL14 VDDP VSS rowdec_row
 XROW15 PL3 PH3 WLENB CLAMP WL15 VDDP VSS rowdec_row
 
 * replica row, always selected, loaded like a row of 16 cells
-XROWR VDDP VDDP WLENB CLAMP WLR VDDP VSS rowdec_row
+* The 8 replica cells put 16 access gates on WLR in the array, so 16 more stand here, and its strap's
+* 10 fF of extracted wire is made up to a row's 20 fF.
+XROWR VDDP VDDP WLENR CLAMP WLR VDDP VSS rowdec_row
 XLD0 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
 XLD1 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
 XLD2 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
@@ -66,23 +75,7 @@ XLD12 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
 XLD13 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
 XLD14 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
 XLD15 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
-XLD16 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
-XLD17 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
-XLD18 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
-XLD19 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
-XLD20 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
-XLD21 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
-XLD22 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
-XLD23 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
-XLD24 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
-XLD25 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
-XLD26 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
-XLD27 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
-XLD28 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
-XLD29 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
-XLD30 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
-XLD31 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
-XWLR WLR VSS cparasitic c=9f
+XWLR WLR VSS cparasitic c=10f
 
 .ends rowdec
 
@@ -92,11 +85,21 @@ XP Y A VDDP VDDP sg13_lv_pmos w=0.84u l=0.13u
 XN Y A VSS  VSS  sg13_lv_nmos w=0.42u l=0.13u
 .ends rowdec_inv
 
-* WLEN driver, 17 three-input gates (about 30 fF) and the line across them in about 80 ps
+* WLEN driver, 16 three-input gates (about 50 fF) and the line across them
 .subckt rowdec_enable A Y VDDP VSS
-XP Y A VDDP VDDP sg13_lv_pmos w=3.0u l=0.13u
-XN Y A VSS  VSS  sg13_lv_nmos w=1.5u l=0.13u
+XP Y A VDDP VDDP sg13_lv_pmos w=6.0u l=0.13u
+XN Y A VSS  VSS  sg13_lv_nmos w=3.0u l=0.13u
 .ends rowdec_enable
+
+* WLENN = !(WLEN & (RBL | WDEN)), skewed high on RBL so the rows close early in RBL's fall
+.subckt rowdec_detect WLEN WDEN RBL Y VDDP VSS
+XPA Y  WLEN VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u
+XPB N1 WDEN VDDP VDDP sg13_lv_pmos w=5.00u l=0.13u
+XPC Y  RBL  N1   VDDP sg13_lv_pmos w=5.00u l=0.13u
+XNA Y  WLEN N2   VSS  sg13_lv_nmos w=1.20u l=0.13u
+XNB N2 WDEN VSS  VSS  sg13_lv_nmos w=1.20u l=0.13u
+XNC N2 RBL  VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u
+.ends rowdec_detect
 
 .subckt rowdec_nand2 A B Y VDDP VSS
 XPA Y A VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u
@@ -109,14 +112,15 @@ XNB NS B VSS VSS  sg13_lv_nmos w=0.60u l=0.13u
 .subckt rowdec_row PL PH WLEN CLAMP WL VDDP VSS
 XPA WLN PL   VDDP VDDP sg13_lv_pmos w=0.42u l=0.13u
 XPB WLN PH   VDDP VDDP sg13_lv_pmos w=0.42u l=0.13u
-XPC WLN WLEN VDDP VDDP sg13_lv_pmos w=0.42u l=0.13u
+* wide on WLEN, because its rise starts the early close of a read
+XPC WLN WLEN VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u
 * three-high stack, widened to keep the fall near an inverter's
 XNC WLN WLEN N1  VSS  sg13_lv_nmos w=0.90u l=0.13u
 XNB N1  PH   N2  VSS  sg13_lv_nmos w=0.90u l=0.13u
 XNA N2  PL   VSS VSS  sg13_lv_nmos w=0.90u l=0.13u
-* driver, 32 access gates and 9 fF of wordline in about 100 ps
+* driver, 32 access gates and 20 fF of wordline
 XPD WL WLN VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u
-XND WL WLN VSS  VSS  sg13_lv_nmos w=0.80u l=0.13u
+XND WL WLN VSS  VSS  sg13_lv_nmos w=1.20u l=0.13u
 * clamp, holds WL at VSS while VDDP is off
 XNK WL CLAMP VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 .ends rowdec_row

@@ -41,6 +41,22 @@ proc place_cell {column row} {
     getcell bitcell_core $orientation child 0 0 parent ${x}um ${y}um
 }
 
+# a rectangle given in the local frame of the cell at grid position (column, row)
+proc cell_rect {layer column row x1 y1 x2 y2} {
+    global width height
+    if {$column % 2} {
+        lassign [list [expr {($column + 1) * $width - $x1}] [expr {($column + 1) * $width - $x2}]] x1 x2
+    } else {
+        lassign [list [expr {$column * $width + $x1}] [expr {$column * $width + $x2}]] x1 x2
+    }
+    if {$row % 2} {
+        lassign [list [expr {($row + 1) * $height - $y1}] [expr {($row + 1) * $height - $y2}]] y1 y2
+    } else {
+        lassign [list [expr {$row * $height + $y1}] [expr {$row * $height + $y2}]] y1 y2
+    }
+    bitcell::rect $layer $x1 $y1 $x2 $y2
+}
+
 # x of a column's two bitlines, and y of a row's wordline
 proc bitlines {column} {
     global width plan
@@ -75,7 +91,8 @@ if {[catch {
     label_port VSS m1 [expr {$width / 4.0}] 0.1 5
 
     # array: grid columns and rows 0 and 17 are the dummy ring, column c and row r of the
-    # memory sit at grid column c + 1 and grid row r + 1
+    # memory sit at grid column c + 1 and grid row r + 1, and the replica cells at grid column 0,
+    # rows 1 and up
     load array -silent
     tech unlock *
     set span 18
@@ -89,6 +106,7 @@ if {[catch {
     set x_wl [dict get $plan x_wl]
     set rail $bitcell::rail
     set via $bitcell::via
+    set replica_rows $loads::replica_cells
 
     # supply straps beside the array on Metal2, VSS inside and VDDA outside
     foreach {net inner outer} {VSS 0.5 0.9 VDDA 1.3 1.7} {
@@ -116,24 +134,26 @@ if {[catch {
     set named {}
     for {set r 0} {$r < 16} {incr r} {
         for {set c 0} {$c < 16} {incr c} {
-            lappend named [list x${r}_$c [expr {$c + 1}] [expr {$r + 1}]]
+            lappend named [list x${r}_$c [expr {$c + 1}] [expr {$r + 1}] {q qb}]
         }
     }
     foreach cell [loads::ring_cells] {
         set name x[string tolower [lindex $cell 0]]
         lassign [split $name _] kind tag
         set index [expr {$tag eq "b" ? -1 : $tag}]
+        # a replica cell's QB is VDDA
+        set nodes [expr {[lindex $cell end] eq "bitcell_replica" ? "q" : "q qb"}]
         switch -- $kind {
-            xdb { lappend named [list $name [expr {$index + 1}] 0] }
-            xdt { lappend named [list $name [expr {$index + 1}] [expr {$span - 1}]] }
-            xdl { lappend named [list $name 0 [expr {$index + 1}]] }
-            xdr { lappend named [list $name [expr {$span - 1}] [expr {$index + 1}]] }
+            xdb { lappend named [list $name [expr {$index + 1}] 0 $nodes] }
+            xdt { lappend named [list $name [expr {$index + 1}] [expr {$span - 1}] $nodes] }
+            xdl { lappend named [list $name 0 [expr {$index + 1}] $nodes] }
+            xdr { lappend named [list $name [expr {$span - 1}] [expr {$index + 1}] $nodes] }
             default { error "dummy cell $name is on no edge of the ring" }
         }
     }
     foreach cell $named {
-        lassign $cell name column row
-        foreach node {q qb} {
+        lassign $cell name column row nodes
+        foreach node $nodes {
             set x [dict get $plan ${node}_x]
             set y [dict get $plan ${node}_y]
             set x [expr {$column % 2 ? ($column + 1) * $width - $x : $column * $width + $x}]
@@ -157,13 +177,17 @@ if {[catch {
         }
     }
 
-    # dummy columns: both bitlines to VDDA at every VDDA rail
-    foreach column [list 0 [expr {$span - 1}]] {
-        foreach x [bitlines $column] {
-            for {set edge 1} {$edge < $span} {incr edge 2} {
-                bitcell::patch v1 $x [expr {$edge * $height}] $via $via
-            }
+    # dummy columns to VDDA at every VDDA rail, both bitlines on the right and the bar beside RBL
+    foreach x [concat [lindex [bitlines 0] 1] [bitlines [expr {$span - 1}]]] {
+        for {set edge 1} {$edge < $span} {incr edge 2} {
+            bitcell::patch v1 $x [expr {$edge * $height}] $via $via
         }
+    }
+
+    # replica cells: the pull-up drain on QB strapped up to the VDDA rail, so Q holds 0
+    set x_tie [expr {$width - [dict get $plan qu_x]}]
+    for {set row 1} {$row <= $replica_rows} {incr row} {
+        cell_rect m1 0 $row [expr {$x_tie - 0.15}] [dict get $plan y_p] [expr {$x_tie + 0.15}] $height
     }
 
     # wordlines on Metal3: dummy rows across the whole grid to the VSS straps, dummy columns out to
@@ -177,7 +201,8 @@ if {[catch {
         set y [wordline $row]
         set low [expr {$y - $via / 2.0}]
         set high [expr {$y + $via / 2.0}]
-        bitcell::rect m3 [expr {-$strap(VSS) - 0.15}] $low $x_wl $high
+        set dummy_end [expr {$row <= $replica_rows ? 0 : $x_wl}]
+        bitcell::rect m3 [expr {-$strap(VSS) - 0.15}] $low $dummy_end $high
         bitcell::rect m3 [expr {$right_edge - $x_wl}] $low [expr {$right_edge + $strap(VSS) + 0.15}] $high
         bitcell::rect m3 [expr {$width + $x_wl - 0.15}] $low [expr {$right_edge - $width - $x_wl + 0.15}] $high
         set x_via [expr {$width + $x_wl + 0.3}]
@@ -193,12 +218,28 @@ if {[catch {
         }
     }
 
-    # bitlines of the memory columns run out below the array to their pins
-    for {set c 0} {$c < 16} {incr c} {
-        lassign [bitlines [expr {$c + 1}]] x_bit x_bar
-        foreach x [list $x_bit $x_bar] {
-            bitcell::rect m2 [expr {$x - $via / 2.0}] -1.0 [expr {$x + $via / 2.0}] 0
+    # Replica rows reach WLR on Metal3 in the gap beside the first memory column, which drops to
+    # Metal4 below them to cross the bottom dummy row. Their VSS vias keep a short landing, cut
+    # off from the cell, because that via loop serves every row.
+    if {$replica_rows > 0} {
+        set x_wlr $width
+        for {set row 1} {$row <= $replica_rows} {incr row} {
+            set y [wordline $row]
+            bitcell::rect m3 [expr {$width - $x_wl}] [expr {$y - $via / 2.0}] [expr {$x_wlr + 0.1}] [expr {$y + $via / 2.0}]
         }
+        bitcell::rect m3 [expr {$x_wlr - 0.1}] [expr {$height - 0.15}] [expr {$x_wlr + 0.1}] [expr {[wordline $replica_rows] + $via / 2.0}]
+        bitcell::patch v3 $x_wlr $height $via $via
+        bitcell::rect m4 [expr {$x_wlr - 0.1}] -1.0 [expr {$x_wlr + 0.1}] [expr {$height + 0.15}]
+    }
+
+    # bitlines of the memory columns and RBL run out below the array to their pins
+    set x_rbl [lindex [bitlines 0] 0]
+    set exits [list $x_rbl]
+    for {set c 0} {$c < 16} {incr c} {
+        lappend exits {*}[bitlines [expr {$c + 1}]]
+    }
+    foreach x $exits {
+        bitcell::rect m2 [expr {$x - $via / 2.0}] -1.0 [expr {$x + $via / 2.0}] 0
     }
 
     # ports in the order of the array subcircuit
@@ -215,6 +256,9 @@ if {[catch {
         label_port WL$r m4 -2.1 [wordline [expr {$r + 1}]] $index
         incr index
     }
+    label_port RBL m2 $x_rbl -0.9 $index
+    label_port WLR m4 $width -0.9 [incr index]
+    incr index
     label_port VDDA m2 [expr {-$strap(VDDA)}] [expr {$top_edge / 2.0 + $height / 2.0}] $index
     label_port VSS m2 [expr {-$strap(VSS)}] [expr {$top_edge / 2.0 + $height / 2.0}] [incr index]
 

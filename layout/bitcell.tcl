@@ -236,5 +236,5 @@ proc bitcell::draw {name} {
     rect m1 [expr {$x_center - 0.13}] $y_p [expr {$x_center + 0.13}] $height
 
     return [dict create width $width height $height x_bl $x_bl x_wl $x_wl y_wl $y_wl x_center $x_center \
-        y_n $y_n y_p $y_p q_x $x_q q_y $y_high qb_x $x_q_right qb_y $y_low]
+        y_n $y_n y_p $y_p q_x $x_q q_y $y_high qb_x $x_q_right qb_y $y_low qu_x $x_qu]
 }

@@ -137,6 +137,61 @@ def test_default_list_keeps_row_and_column_15():
     assert kept == "1 1 1 0 0"
 
 
+def test_default_list_keeps_the_replica_column_only():
+    kept = tcl_sourced(SCRIPT, "puts [lmap cell {dl_0 dl_b dl_16 dr_0 db_15 dt_15} {crit::keeps_dummy $cell}]")
+    assert kept == "1 1 1 0 0 0"
+
+
+REPLICA_NETS = ("RBL", "WLR", "BL0", "VDDA")
+
+
+def test_replica_cell_is_kept_with_its_shorted_access_device(tmp_path):
+    netlist = CASES / "replica.spice"
+    done, output, figures = section(tmp_path, netlist, keep="{row 1} {column dl}", nets=REPLICA_NETS)
+    assert done.returncode == 0, done.stderr
+    extracted = devices(logical_lines(netlist))
+    written = devices(output.read_text().splitlines())
+    for name in ("X24", "X25", "X26", "X27", "X28", "X29", "X30", "X35"):
+        assert written[name] == extracted[name]
+    assert (figures["replica_cells"], figures["shorted_devices"]) == (1, 1)
+    assert (figures["kept_cells"], figures["kept_devices"]) == (4, 6 * 4 - 1)
+    assert figures["RBL_cap_ff"] == pytest.approx(1.8, abs=1e-3)
+    assert figures["WLR_cap_ff"] == pytest.approx(0.8, abs=1e-3)
+
+
+def test_lumped_replica_cell_keeps_its_read_path_on_vss(tmp_path):
+    done, output, figures = section(tmp_path, CASES / "replica.spice", keep="{row 1}", nets=REPLICA_NETS)
+    assert done.returncode == 0, done.stderr
+    written = devices(output.read_text().splitlines())
+    assert written["X24"] == "X24 VSS WLR RBL VSS sg13_lv_nmos w=0.22u l=0.13u"
+    assert written["X30"] == "X30 VSS VSS RBL VSS sg13_lv_nmos w=0.22u l=0.13u"
+    # the far access device touches no storage node and stays as it was
+    assert written["X29"] == "X29 VDDA WLR VDDA VSS sg13_lv_nmos w=0.22u l=0.13u"
+    for name in ("X25", "X26", "X27", "X28"):
+        assert name not in written
+    assert written["X31"] == "X31 VDDA VSS VSS VSS sg13_lv_nmos w=0.22u l=0.13u"
+    assert (figures["lumped_cells"], figures["lumped_access_devices"]) == (4, 7)
+
+
+def edited_case(tmp_path, drop=(), add=()):
+    lines = [line for line in (CASES / "replica.spice").read_text().splitlines() if line.split()[:1] not in [[n] for n in drop]]
+    ends = lines.index(".ends array")
+    path = tmp_path / "edited.spice"
+    path.write_text("\n".join(lines[:ends] + list(add) + lines[ends:]) + "\n")
+    return path
+
+
+def test_replica_cell_without_its_pull_down_fails(tmp_path):
+    stderr = failure(tmp_path, edited_case(tmp_path, drop=["X26"]), keep="{column dl}")
+    assert "replica cell dl_0 has 1 pulldown devices, 2 expected" in stderr
+
+
+def test_shorted_device_beside_no_replica_cell_fails(tmp_path):
+    stray = "X36 VDDA WL1 VDDA VSS sg13_lv_nmos w=0.22u l=0.13u"
+    stderr = failure(tmp_path, edited_case(tmp_path, add=[stray]), keep="{column dl}")
+    assert "2 devices with a shorted channel for 1 replica cells" in stderr
+
+
 def test_critical_benches_reach_the_kept_cells():
     # needs make all, which writes the section from the extraction
     written = ROOT / "build" / "crit" / "array_crit.spice"
@@ -145,8 +200,12 @@ def test_critical_benches_reach_the_kept_cells():
     for line in written.read_text().splitlines():
         if line.startswith("X"):
             nets.update(line.split()[1:5])
+    replicas = len(re.findall(r"^X\S+ .* bitcell_replica$", (ROOT / "cells" / "array.spice").read_text(), re.MULTILINE))
+    assert replicas > 0
     for name in ("access", "pattern_crit", "wake"):
         stimulus = (ROOT / "benches" / "stim" / f"{name}.inc").read_text()
         nodes = re.findall(r"v\(xdut\.xarr\.(x\w+)\)", stimulus)
-        assert len(nodes) == 62
+        # row and column 15 with both nodes, the replica column's dummies with both and its replica
+        # cells with Q alone
+        assert len(nodes) == 62 + (18 - replicas) * 2 + replicas
         assert set(nodes) <= nets

@@ -19,7 +19,11 @@ def test_array_has_every_cell_and_its_ring(tmp_path):
     output = tmp_path / "array.spice"
     assert tcl("cells/array.tcl", output).returncode == 0
     cells = instances(output, "bitcell")
-    assert len(cells) == 18 * 18
+    replicas = instances(output, "bitcell_replica")
+    assert len(cells) == 18 * 18 - len(replicas)
+    # the replica cells sit at the bottom of the left dummy column, on RBL and WLR
+    assert [words[:4] for words in replicas] == [[f"XDL_{row}", "RBL", "VDDA", "WLR"] for row in range(len(replicas))]
+    assert 1 <= len(replicas) <= 16
     real = [words for words in cells if re.fullmatch(r"X\d+_\d+", words[0])]
     assert len(real) == 256
     # every real cell sits on its own row's wordline and its own column's bitlines
@@ -43,10 +47,60 @@ def test_critical_top_takes_the_extracted_section():
     arrays = instances(top, "array_crit")
     assert len(arrays) == 1
     assert arrays[0][1:-1] == [f"BL{i}" for i in range(16)] + [f"BLB{i}" for i in range(16)] + \
-        [f"WL{i}" for i in range(16)] + ["VDDA", "VSS"]
+        [f"WL{i}" for i in range(16)] + ["RBL", "WLR", "VDDA", "VSS"]
     # no typed load on an array line
     assert not instances(top, "bitcell")
     assert not re.search(r"^X\S+ (BLB?|WL)\d+ VSS cparasitic|^X\S+ VDDA VSS cparasitic", text, re.MULTILINE)
+
+
+def test_replica_cell_is_the_bitcell_with_qb_on_vdda():
+    text = (ROOT / "cells" / "array.spice").read_text()
+    replica = text.split(".subckt bitcell_replica BL BLB WL VDDA VSS\n")[1].split(".ends")[0].split("\n")
+    cell = (ROOT / "cells" / "bitcell.spice").read_text()
+    devices = [line.split() for line in cell.splitlines() if line.startswith("X")]
+    assert [line.split() for line in replica if line] == [[("VDDA" if word == "QB" else word) for word in words]
+                                                          for words in devices]
+
+
+def test_bitcell_without_its_subcircuit_fails(tmp_path):
+    (tmp_path / "cells").mkdir()
+    for name in ("array.tcl", "loads.tcl"):
+        (tmp_path / "cells" / name).write_text((ROOT / "cells" / name).read_text())
+    (tmp_path / "cells" / "bitcell.spice").write_text("* nothing here\n")
+    done = subprocess.run(["tclsh", str(tmp_path / "cells" / "array.tcl"), str(tmp_path / "array.spice")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and "no bitcell subcircuit" in done.stderr
+    assert not (tmp_path / "array.spice").exists()
+
+
+def split_lines(name):
+    lines = (ROOT / "benches" / "stim" / f"{name}.inc").read_text().splitlines()
+    return {m[1]: m[2] for m in (re.match(r"\.meas tran (\w+) (.*)$", line) for line in lines) if m}
+
+
+def test_split_follows_the_stored_bit_on_each_read_of_row_15():
+    # access reads row 15 from the inverse pattern, the pattern and the inverse again; bit 15 of
+    # row 15 is 0 in the pattern, so a stored 1 (BLB low) reads positive at pat 0 on the first read
+    measures = split_lines("access")
+    splits = [measures[f"r15_{index}_split_mv"] for index in (1, 2, 3)]
+    assert splits[0] == "param='(r15_1_bl-r15_1_blb)*(1-2*pat)*1000'"
+    assert splits[1] == "param='(r15_2_bl-r15_2_blb)*(2*pat-1)*1000'"
+    assert splits[2] == "param='(r15_3_bl-r15_3_blb)*(1-2*pat)*1000'"
+    assert measures["r15_2_bl"] == "find v(xdut.bl15) when v(xdut.sae)='vsup/2' rise=1 td=64n"
+    assert measures["r15_2_wl_rise"] == "when v(xdut.wl15)='vsup/2' rise=1 td=59n"
+    assert measures["r15_2_wl_fall"] == "when v(xdut.wl15)='vsup/2' fall=1 td=59n"
+    assert measures["split_sae_mv"] == "param='min(min(r15_1_split_mv,r15_2_split_mv),r15_3_split_mv)'"
+    assert measures["wl_read_ns"] == "param='max(max(r15_1_wl_ns,r15_2_wl_ns),r15_3_wl_ns)'"
+
+
+def test_pattern_crit_measures_both_reads_of_row_15():
+    measures = split_lines("pattern_crit")
+    assert measures["split_sae_mv"] == "param='min(r15_1_split_mv,r15_2_split_mv)'"
+    assert measures["wl_read_ns"] == "param='max(r15_1_wl_ns,r15_2_wl_ns)'"
+    # row 15 holds the pattern at both reads
+    assert measures["r15_1_split_mv"].endswith("*(2*pat-1)*1000'")
+    assert measures["r15_2_split_mv"].endswith("*(2*pat-1)*1000'")
+    assert "split_sae_mv" not in split_lines("pattern_full") and "split_sae_mv" not in split_lines("wake")
 
 
 def test_stimulus_samples_only_real_cells():
