@@ -201,6 +201,8 @@ if {[catch {
         set y [wordline $row]
         set low [expr {$y - $via / 2.0}]
         set high [expr {$y + $via / 2.0}]
+        # The VSS via below serves every row, so a replica row keeps a short landing for it, cut
+        # off from the cell.
         set dummy_end [expr {$row <= $replica_rows ? 0 : $x_wl}]
         bitcell::rect m3 [expr {-$strap(VSS) - 0.15}] $low $dummy_end $high
         bitcell::rect m3 [expr {$right_edge - $x_wl}] $low [expr {$right_edge + $strap(VSS) + 0.15}] $high
@@ -218,9 +220,8 @@ if {[catch {
         }
     }
 
-    # Replica rows reach WLR on Metal3 in the gap beside the first memory column, which drops to
-    # Metal4 below them to cross the bottom dummy row. Their VSS vias keep a short landing, cut
-    # off from the cell, because that via loop serves every row.
+    # replica rows to a Metal3 strap in the gap beside memory column 0, down on Metal4 across the
+    # bottom dummy row to WLR
     if {$replica_rows > 0} {
         set x_wlr $width
         for {set row 1} {$row <= $replica_rows} {incr row} {

@@ -51,14 +51,30 @@ rather than the 0.21 um minimum, which keeps a bitline under the 20 fF that the 
 
 ## Dummy ring and pins
 
-The ring has 68 cells and follows `cells/array.spice`. The dummy rows sit on the real bitlines, the dummy
-columns have their own bitline pair tied to VDDA at every VDDA rail, and every dummy wordline runs on
+The ring has 68 cells and follows `cells/array.spice`. The dummy rows sit on the real bitlines, the right
+dummy column has its own bitline pair tied to VDDA at every VDDA rail, and every dummy wordline runs on
 Metal3 to the VSS strap. Every port is labelled on metal in the top cell.
+
+The left dummy column is the replica column. Its left bitline is RBL, which leaves the array at the bottom
+like the data bitlines, and its right bitline stays tied to VDDA. The cells at the bottom of the column
+(DL_0 and up, 8 of them, set by `replica_cells` in `cells/loads.tcl`, which both the layout and the
+schematic read) are replica cells. Each has its QB pull-up drain strapped on Metal1 to the VDDA rail, so
+QB is VDDA and Q holds 0, and a read pulls RBL down through the access device and pull-down exactly as a
+data cell pulls its bitline. Their wordlines run right on Metal3 into the gap beside the first memory
+column, where a Metal3 strap joins them and drops to Metal4 below them to cross the bottom dummy row to
+the WLR pin. The data wordlines keep their own Metal3 and Metal4, so nothing of a data row touches WLR.
+The other cells of the column keep their wordline on VSS and leak onto RBL like the data cells. In the
+schematic a replica cell is `bitcell_replica`, which `cells/array.tcl` copies from `cells/bitcell.spice`
+with QB renamed VDDA, so the two cells can't differ in their devices. The row decoder holds WLR open for
+the whole high phase, so RBL always falls to VSS, and on a read it closes the data rows once RBL falls
+through its detector's trip point.
 
 | Port | Layer | Place |
 |---|---|---|
 | BL0 to BL15, BLB0 to BLB15 | Metal2 | bottom edge, 1 um below the array |
 | WL0 to WL15 | Metal4 | left edge |
+| RBL | Metal2 | bottom edge, below the replica column |
+| WLR | Metal4 | bottom edge, between the replica column and column 0 |
 | VDDA | Metal2 | outer strap, left |
 | VSS | Metal2 | inner strap, left |
 
@@ -114,7 +130,10 @@ follows the current layout.
 
 The script places every extracted device in the cell whose storage nodes it touches (x15_3_q and x15_3_qb
 belong to cell 15_3, xdl_b_q to the dummy cell DL_B) and gives it its role there: access device, pull-down
-or pull-up. A device it can't place, or a cell without exactly two of each, stops the script. Then:
+or pull-up. A replica cell has no QB net, since QB is VDDA, so its far access device has both ends on VDDA
+and touches no storage node. The script keeps such shorted devices as extracted and requires one for each
+replica cell. A device it can't place, or a cell without exactly two of each (one access device in a
+replica cell), stops the script. Then:
 
 - a kept cell keeps its six devices exactly as extracted;
 - every other cell, the dummy ring included, is lumped: its pull-downs and pull-ups are removed, both storage
@@ -122,10 +141,12 @@ or pull-up. A device it can't place, or a cell without exactly two of each, stop
 - every extracted capacitor stays, with the lumped storage nodes renamed to VSS, and a capacitor left with
   both ends on one net is dropped.
 
-The kept cells are a list at the top of the script, `{row 15} {column 15}` by default (31 cells). An entry
-is a row (0 to 15, or dt and db for the dummy rows), a column (0 to 15, or dl and dr) or one cell by its
-extracted name (`{cell dl_b}`), so the replica row and column can be added to it. `benches/stimulus.tcl`
-reads the same list for the `.ic` lines of the kept cells (`xdut.xarr.x15_3_q`) and the bits it checks.
+The kept cells are a list at the top of the script, `{row 15} {column 15} {column dl}` by default (49
+cells). The replica column is kept whole because RBL must fall at its own rate, through its own cells, for
+the read wordline to close as it does in the full array. An entry is a row (0 to 15, or dt and db for the
+dummy rows), a column (0 to 15, or dl and dr) or one cell by its extracted name (`{cell dl_b}`).
+`benches/stimulus.tcl` reads the same list for the `.ic` lines of the kept cells (`xdut.xarr.x15_3_q`,
+and Q alone in a replica cell) and the bits it checks.
 
 We lump this way because every line then sees each access device's own gate, junction and overlap load,
 and its leakage from the device models at each corner, with nothing typed in. With both storage nodes at
