@@ -166,17 +166,29 @@ proc macro_deck {path header netlist stdcells macro array vret vdd} {
     lappend lines "VGND VSS 0 0" "VSUP VDD 0 $vdd" "VSUPL VDDL 0 $vdd"
     lappend lines "VRETSRC vret_src 0 $vret" "VIRET vret_src vret_amp 0" "RRET vret_amp VRET 50" "CRET VRET 0 100p" ""
     set used [dict create]
+    set array_ports {}
     foreach line $body {
-        foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        foreach word [lrange $words 1 end] {
             dict set used $word 1
         }
+        if {[string equal -nocase [lindex $words 0] XARR]} {
+            set array_ports [lrange $words 1 end-1]
+        }
     }
+    # WLR also reaches the replica cells' gates in the array. Held there by a 0 V source, KLU stopped
+    # at the first time point, and with the row decoder's clamp alone the run crawled, so it is held
+    # through 1 kohm.
     foreach net [lsort [dict keys $controller_nets]] {
         if {$net in $pins || ![dict exists $used $net]} {
             continue
         }
         set level [expr {$net in $held_high ? "VDD" : "VSS"}]
-        lappend lines "VHOLD_$net $net $level 0"
+        if {$net in $array_ports} {
+            lappend lines "RHOLD_$net $net $level 1k"
+        } else {
+            lappend lines "VHOLD_$net $net $level 0"
+        }
     }
     lappend lines "" {*}$body ""
     foreach name $cells {
