@@ -69,6 +69,11 @@ with QB renamed VDDA, so the two cells can't differ in their devices. The row de
 the whole high phase, so RBL always falls to VSS, and on a read it closes the data rows once RBL falls
 through its detector's trip point.
 
+With 8 replica cells the split of column 15 at SAE stays between 196 and 277 mV over the five corners,
+and WL15 is open for 0.11 ns (ff_hot) to 0.36 ns (ss_cold) at half rail. These are schematic figures on
+the extracted array, from runs H1-11 to H1-15 (`signoff sim signoff/bailrail.toml access` at each corner's
+own supply and temperature, ss_cold at -20 and 85 C, commit a4708ca).
+
 | Port | Layer | Place |
 |---|---|---|
 | BL0 to BL15, BLB0 to BLB15 | Metal2 | bottom edge, 1 um below the array |
