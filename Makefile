@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all generated check-generated test main signoff clean layout crit rules wire-loads layout-plot drv-fit drv-sizing crossings sense-margin
+.PHONY: all generated check-generated test main signoff clean layout crit rules wire-loads layout-plot drv-fit drv-sizing crossings sense-margin power-breakdown
 
 all: ctrl generated layout crit
 
@@ -99,6 +99,15 @@ crossings: all $(VENV)/ready
 sense-margin: all
 	signoff sim benches/records.toml sae_split --corner ss_cold,ff_hot -j 2 --out build/sense_margin/split
 	signoff sim benches/records.toml sense_offset -j 2 --out build/sense_margin/offset
+
+# supply current by block over one write and one read of the active program, at typical
+POWER_RUN := build/power/run
+power-breakdown: all
+	tclsh benches/power_breakdown.tcl meter macro/bailrail.spice bailrail build/power/bailrail_metered.spice \
+		build/power/meters.inc xdut write read
+	signoff sim benches/records.toml power_breakdown --corner tt --out $(POWER_RUN)
+	tclsh benches/power_breakdown.tcl table $(POWER_RUN)/spec/power_breakdown/tt_*/run.log 1.2 > build/power/table.md
+	cat build/power/table.md
 
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

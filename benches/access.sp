@@ -11,7 +11,7 @@ XDUT CLK RST_N CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 READY VDD VDDL VRET 0 bailrail_crit
 
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-.save v(clk) v(xdut.pre_n) v(xdut.xsa15.setl) v(xdut.xsa15.setr)
+.save v(clk) v(xdut.pre_n) v(xdut.xsa15.setl) v(xdut.xsa15.setr) v(xdut.bl15) v(xdut.blb15)
 .tran 1n {t_stop} 0 20n
 
 * Row 15 flips from the inverse pattern to the pattern on the first read (even bits rise) and back
@@ -58,4 +58,9 @@ XDUT CLK RST_N CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12
 .meas tran t_resolve when par('v(xdut.xsa15.setl)+v(xdut.xsa15.setr)')='vsup/2' rise=1 td={t_first+4n}
 .meas tran t_precharge when v(xdut.pre_n)='vsup/2' fall=1 td={t_first+5n}
 .meas tran precharge_margin_ns param='(t_precharge-t_resolve)*1e9'
+
+* undriven bitline of column 15 during the two writes, from the rising edge to WDEN falling
+.meas tran bl_undriven_first min par('max(v(xdut.bl15),v(xdut.blb15))') from={t_first-10n} to={t_first-5n}
+.meas tran bl_undriven_second min par('max(v(xdut.bl15),v(xdut.blb15))') from={t_second-10n} to={t_second-5n}
+.meas tran bl_undriven_min_mv param='min(bl_undriven_first,bl_undriven_second)*1e3'
 .end
