@@ -104,9 +104,9 @@ sense-margin: all
 POWER_RUN := build/power/run
 power-breakdown: all
 	tclsh benches/power_breakdown.tcl meter macro/bailrail.spice bailrail build/power/bailrail_metered.spice \
-		build/power/meters.inc xdut write read
+		build/power/meters.inc xdut write read edge
 	signoff sim benches/records.toml power_breakdown --corner tt --out $(POWER_RUN)
-	tclsh benches/power_breakdown.tcl table $(POWER_RUN)/spec/power_breakdown/tt_*/run.log 1.2 > build/power/table.md
+	tclsh benches/power_breakdown.tcl table $(POWER_RUN)/spec/power_breakdown/tt/run.log 1.2 > build/power/table.md
 	cat build/power/table.md
 
 signoff: all

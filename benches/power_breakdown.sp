@@ -1,7 +1,12 @@
 * bailrail supply current by block, active program on the full array
 * The top is macro/bailrail.spice with a 0 V source on every rail pin of every instance, written into
-* build/power by benches/power_breakdown.tcl (make power-breakdown), so apart from the ammeters the
-* netlist and the stimulus are those of the active bench.
+* build/power by benches/power_breakdown.tcl (make power-breakdown). Apart from those ammeters and a
+* 1 Pohm tie on each supply pin, the netlist and the stimulus are those of the active bench.
+
+* KLU ran the metered tops more than five times slower than the plain ones, so this deck takes the
+* sparse solver.
+.option sparse
+
 .include supplies.inc
 .include ../build/power/bailrail_metered.spice
 .include stim/active.inc
@@ -20,11 +25,14 @@ XDUT CLK RST_N CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12
 
 .csparam trtol_rails=21
 
-* one write (its row flips) and the read that follows, each from rising edge to rising edge
+* one write (its row flips) and the read that follows, each from rising edge to rising edge, and the
+* write's first nanosecond, where the precharge devices turn off as the write stacks turn on
 .csparam t_write=100n
 .csparam t_write_end=110n
 .csparam t_read=110n
 .csparam t_read_end=120n
+.csparam t_edge=99.9n
+.csparam t_edge_end=100.9n
 
 .control
 meas tran write_i_vdd avg i(vidd) from=$&t_write to=$&t_write_end

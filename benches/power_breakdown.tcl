@@ -6,9 +6,10 @@ namespace eval power {
     variable rails {VDD VDDL VRET VDDA VDDP VDDC VSS}
     variable separator __
 
-    # The headers' pins on the rails they feed stay unmetered, because the decks set those rails with
-    # .ic and KLU can't hold an .ic on a node that only voltage sources touch. What the headers hand
-    # on is the sum of the other meters on the rail.
+    # KLU finds no diagonal entry on a node that only voltage sources touch, which breaks both gmin
+    # stepping and an .ic there. The headers' pins on the rails they feed therefore stay unmetered
+    # (the decks set those rails with .ic), and what they hand on is the sum of the other meters of
+    # the rail. Each supply pin of the top gets a 1 Pohm tie to VSS instead, 1 fA at 1.2 V.
     variable fed_rails {VDDA VDDP VDDC}
     variable feeder headers
     variable source_prefix Vmeter
@@ -107,14 +108,19 @@ proc power::meter {top output subckt} {
             continue
         }
         if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $subckt]} {
+            set ties {}
             foreach port [lrange $words 2 end] {
-                if {[string toupper $port] in $fed_rails} {
+                set rail [string toupper $port]
+                if {$rail in $fed_rails} {
                     fail "$port is a port of $subckt, not a rail fed inside it"
+                }
+                if {$rail in $rails && $rail ne "VSS"} {
+                    lappend ties "Rtie$separator$rail $rail VSS 1e15"
                 }
             }
             set inside 1
             set found 1
-            lappend lines $line
+            lappend lines $line {*}$ties
             continue
         }
         if {$first eq ".ends"} {

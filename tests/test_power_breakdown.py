@@ -51,6 +51,9 @@ def test_every_rail_pin_gets_its_own_meter(tmp_path):
     assert ("Vmeter__XHDR__VDD", "VDD", "VDD__XHDR") in metered
     assert all(words[3] == "0" for words in sources(output))
     assert len(metered) == 15
+    # the supply pins keep a path to VSS besides their meters
+    ties = [line.split() for line in output.read_text().splitlines() if line.startswith("Rtie")]
+    assert sorted(ties) == sorted([f"Rtie__{rail} {rail} VSS 1e15".split() for rail in ("VDD", "VDDL", "VRET")])
     # another subcircuit in the file is copied unmetered
     assert "XIN A VDDA inv" in output.read_text()
 
