@@ -8,6 +8,10 @@ XPBR BLB PRE_N VDDA VDDA sg13_lv_pmos w=0.80u l=0.13u
 * equaliser, removes the last of the split before the wordline opens
 XPEQ BL  PRE_N BLB  VDDA sg13_lv_pmos w=0.40u l=0.13u
 
+* keeper, each side held at VDDA once the other side is low
+XKBL BL  BLB VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u
+XKBR BLB BL  VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u
+
 .ends precharge
 
 * PRE_N driver on VDDA, 16 column pairs (about 50 fF with the line)
