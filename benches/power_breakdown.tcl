@@ -40,16 +40,20 @@ proc power::fail {message} {
     return -code error -errorcode {POWER INPUT} $message
 }
 
-# logical lines of a SPICE file, continuations joined
-proc power::logical_lines {path} {
+proc power::read_text {path} {
     if {![file readable $path]} {
         fail "cannot read $path"
     }
     set stream [open $path]
     set text [read $stream]
     close $stream
+    return $text
+}
+
+# logical lines of a SPICE file, continuations joined
+proc power::logical_lines {path} {
     set lines {}
-    foreach line [split $text \n] {
+    foreach line [split [read_text $path] \n] {
         if {[string index $line 0] eq "+" && [llength $lines] > 0} {
             lset lines end "[lindex $lines end] [string trim [string range $line 1 end]]"
         } else {
@@ -226,15 +230,9 @@ proc power::write_measures {meters path prefix windows} {
 proc power::read_log {path} {
     variable separator
     variable rails
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set stream [open $path]
-    set text [read $stream]
-    close $stream
     set meters {}
     set seen {}
-    foreach line [split $text \n] {
+    foreach line [split [read_text $path] \n] {
         if {![regexp {^\s*(\S+__\S+)\s*=\s*(\S+)} $line -> name value]} {
             continue
         }
