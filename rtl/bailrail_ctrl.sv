@@ -61,7 +61,7 @@ module bailrail_ctrl (
     end else begin
       act    <= take;
       act_rd <= take && !we_l;
-      if (take)
+      if (take && !we_l)
         rtog <= !rtog;
     end
 
@@ -69,10 +69,14 @@ module bailrail_ctrl (
   // Both strobes end once the replica has answered, with precharge, rather than at the next rising
   // edge, so the amplifiers restore well before the wordline driver draws on VDDP. The priming strobe
   // after a wake runs for the whole low phase instead, since DONE has no defined value before it.
+  // A write fires neither strobe and leaves the toggle alone, so its precharge returns as soon as
+  // the row is down; the replica and its strobe line would cost a read's charge for nothing.
+  // Both strobes also wait for AWAKE. A reset pulls DONE low through the isolation at once, before
+  // these flops clear, and the strobes would fire a runt pulse into the precharge.
   always_comb begin
     done_ok = (DONE == rtog) && !WLR;
-    sae_en  = act_rd && !done_ok;
-    saer_en = PRIME || (act && !done_ok);
+    sae_en  = AWAKE && act_rd && !done_ok;
+    saer_en = AWAKE && (PRIME || (act_rd && !done_ok));
     SAE     = !CLK && sae_en;
     SAER    = !CLK && saer_en;
     RTOG    = rtog;
