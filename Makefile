@@ -95,10 +95,15 @@ crossings: all $(VENV)/ready
 		--out build/crossings/access_skewed || status=1; \
 	exit $$status
 
-# bitline split at SAE (ss_cold, ff_hot) and the sense amplifier's offset, 40 samples at each corner
+# Bitline split at SAE (ss_cold, ff_hot), then the sense amplifier's offset (40 samples), kickback and
+# noise at each corner
+SENSE_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
+
 sense-margin: all
 	signoff sim benches/records.toml sae_split --corner ss_cold,ff_hot -j 2 --out build/sense_margin/split
-	signoff sim benches/records.toml sense_offset -j 2 --out build/sense_margin/offset
+	signoff sim benches/records.toml sense_offset --corner $(SENSE_CORNERS) -j 2 --out build/sense_margin/offset
+	signoff sim benches/records.toml sense_kickback --corner $(SENSE_CORNERS) -j 2 --out build/sense_margin/kickback
+	signoff sim benches/records.toml sense_noise --corner $(SENSE_CORNERS) -j 2 --out build/sense_margin/noise
 
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -4,13 +4,12 @@
 
 .param vsup={vdd}
 .param vin=0
-.param span=0.15
+.param split=0.15
 
-* The search spans +-150 mV, about nine sigma of the amplifier's offset. Both bitlines sit below
-* the precharge level by half the span, so the higher one is at VDDA when the split is the whole
-* span.
-.param vbl={vsup-(span-vin)/2}
-.param vblb={vsup-(span+vin)/2}
+* The common mode is that of a read at the smallest split, with the high line at VDDA and the low
+* line a split below. The search spans +-150 mV about it.
+.param vbl={vsup-(split-vin)/2}
+.param vblb={vsup-(split+vin)/2}
 
 * supplies behind 2 ohm
 VSUP sup_src 0 {vsup}
@@ -25,9 +24,9 @@ RBL bl_src bl 100k
 VBLB blb_src 0 {vblb}
 RBLB blb_src blb 100k
 
-* column 15 load: wire and two dummies (7.08 fF) and 16 cell drains (0.3 fF each)
-XCBL bl 0 cparasitic c=11.9f
-XCBLB blb 0 cparasitic c=11.9f
+* column 15 as extracted (wire, 16 access devices and two dummies), 18.2 fF a line near VDDA
+XCBL bl 0 cparasitic c=18.2f
+XCBLB blb 0 cparasitic c=18.2f
 XPRE bl blb pre_n vdd precharge
 RPRE vdd pre_n 1k
 

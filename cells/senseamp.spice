@@ -1,27 +1,31 @@
 * senseamp: StrongARM column sense amplifier, SR latch and isolating output gate
 .subckt senseamp BL BLB SAE ISO Q VDDP VDD VSS
 
-* tail, wide for the 0.4 ns resolution budget
-XTAIL tail SAE VSS VSS sg13_lv_nmos w=2u l=0.13u
+* tail, narrow: the pair runs at less overdrive, which raises its gain over the latch, and SAE
+* carries less load
+XTAIL tail SAE VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 
-* input pair, W*L for offset
-* The split at SAE is hundreds of mV (the wordline is open for the whole high phase), so the pair
-* is sized for 6 sigma under about 100 mV, latch included, rather than for a small swing. Its gate
-* charge is drawn from VDDP on every read.
-XINL dl BL  tail VSS sg13_lv_nmos w=3u l=0.4u
-XINR dr BLB tail VSS sg13_lv_nmos w=3u l=0.4u
+* input pair
+* Each bitline floats at SAE, so the pair's gate charge and overlap take split off the line as the
+* pair turns on. Area buys offset and costs kickback about one for one, so the pair is kept to
+* 0.5 um2 each.
+XINL dl BL  tail VSS sg13_lv_nmos w=2u l=0.25u
+XINR dr BLB tail VSS sg13_lv_nmos w=2u l=0.25u
 
-* cross-coupled pair, above minimum L for offset
-XLNL outl outr dl VSS sg13_lv_nmos w=1.5u l=0.2u
-XLNR outr outl dr VSS sg13_lv_nmos w=1.5u l=0.2u
-XLPL outl outr VDDP VDDP sg13_lv_pmos w=1u l=0.2u
-XLPR outr outl VDDP VDDP sg13_lv_pmos w=1u l=0.2u
+* cross-coupled pair
+* The NMOS pair's mismatch reaches the input almost undivided, so it has the same area as the input
+* pair. The PMOS pair matches better and is kept small for charge.
+XLNL outl outr dl VSS sg13_lv_nmos w=2u l=0.25u
+XLNR outr outl dr VSS sg13_lv_nmos w=2u l=0.25u
+XLPL outl outr VDDP VDDP sg13_lv_pmos w=0.6u l=0.2u
+XLPR outr outl VDDP VDDP sg13_lv_pmos w=0.6u l=0.2u
 
-* precharge while SAE is low
-XPOL outl SAE VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
-XPOR outr SAE VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
-XPDL dl   SAE VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
-XPDR dr   SAE VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
+* output precharge while SAE is low
+* dl and dr have no precharge of their own. They recharge through the cross-coupled NMOS to a
+* threshold below VDDP, and both start each read from VSS, so no state carries over. This saves their
+* swing and two gates on SAE.
+XPOL outl SAE VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
+XPOR outr SAE VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
 
 * output buffers
 * The latch must not load outl and outr directly, because its input capacitance depends on the
@@ -56,19 +60,17 @@ XQNH Q    holdb VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
 .ends senseamp
 
-* strobe driver for SAE or SAER, 16 amplifiers (about 40 fF with the line) on VDDP
+* strobe driver for SAE or SAER, 16 amplifiers and the line on VDDP
 .subckt senseamp_strobe IN SAE VDDP VSS
-XP1 mid IN  VDDP VDDP sg13_lv_pmos w=0.8u l=0.13u
-XN1 mid IN  VSS  VSS  sg13_lv_nmos w=0.4u l=0.13u
-XP2 SAE mid VDDP VDDP sg13_lv_pmos w=3.2u l=0.13u
-XN2 SAE mid VSS  VSS  sg13_lv_nmos w=1.6u l=0.13u
+XP1 mid IN  VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XN1 mid IN  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XP2 SAE mid VDDP VDDP sg13_lv_pmos w=1.4u l=0.13u
+XN2 SAE mid VSS  VSS  sg13_lv_nmos w=0.7u l=0.13u
 .ends senseamp_strobe
 
 * SAE pin load of one amplifier, so the replica's strobe sees what the data strobe sees
 .subckt senseamp_load SAE VDDP VSS
-XTAIL VSS SAE VSS VSS sg13_lv_nmos w=2u l=0.13u
-XPOL VDDP SAE VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
-XPOR VDDP SAE VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
-XPDL VDDP SAE VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
-XPDR VDDP SAE VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
+XTAIL VSS SAE VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XPOL VDDP SAE VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
+XPOR VDDP SAE VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
 .ends senseamp_load
