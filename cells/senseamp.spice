@@ -61,11 +61,13 @@ XQNH Q    holdb VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 .ends senseamp
 
 * strobe driver for SAE or SAER, 16 amplifiers and the line on VDDP
+* With a last stage of 1.4u and 0.7u, scaled to the lighter SAE, the access bench stopped on a
+* timestep too small at ss_cold, -20 C, so the stage keeps more width than the load needs.
 .subckt senseamp_strobe IN SAE VDDP VSS
-XP1 mid IN  VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XN1 mid IN  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
-XP2 SAE mid VDDP VDDP sg13_lv_pmos w=1.4u l=0.13u
-XN2 SAE mid VSS  VSS  sg13_lv_nmos w=0.7u l=0.13u
+XP1 mid IN  VDDP VDDP sg13_lv_pmos w=0.8u l=0.13u
+XN1 mid IN  VSS  VSS  sg13_lv_nmos w=0.4u l=0.13u
+XP2 SAE mid VDDP VDDP sg13_lv_pmos w=2u l=0.13u
+XN2 SAE mid VSS  VSS  sg13_lv_nmos w=1u l=0.13u
 .ends senseamp_strobe
 
 * SAE pin load of one amplifier, so the replica's strobe sees what the data strobe sees
