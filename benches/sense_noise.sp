@@ -69,9 +69,20 @@ ac lin 1 1meg 1meg
 let c_fire_ff = -1e15*imag(i(vbl))/(2*pi*1meg)
 print c_fire_ff
 
-* input-referred noise from 1 Hz to the integration window's noise bandwidth, 1/(2 T)
-noise v(xsa.outl, xsa.outr) vbl dec 20 1 $bandwidth
-let noise_uv = 1e6*inoise_total
+* Input-referred noise from 1 Hz to the integration window's noise bandwidth, 1/(2 T). The sweep runs
+* past it, and the spectrum is integrated up to its last point below and then out to the bandwidth,
+* because the sweep's own total stops on a grid point.
+let beyond = 2*$bandwidth
+set beyond = "$&beyond"
+noise v(xsa.outl, xsa.outr) vbl dec 20 1 $beyond
+setplot previous
+let density = inoise_spectrum^2
+let area = integ(density)
+let inside = frequency le $bandwidth
+let last = vecmax(frequency*inside)
+let at_last = frequency eq last
+let total = vecmax(area*at_last) + vecmax(density*at_last)*($bandwidth - last)
+let noise_uv = 1e6*sqrt(total)
 print noise_uv
 .endc
 .end
