@@ -214,7 +214,8 @@ def test_senseamp_reads(senseamp, case, high):
 def test_senseamp_timing(senseamp):
     names = ["tres_small_bl", "tres_small_blb", "tres_full_bl", "tres_full_blb", "tq_small_bl", "tq_small_blb"]
     report("senseamp, SAE at 50 % to outputs 600 mV apart (tres) and to Q (tq), s", senseamp, names)
-    report("senseamp, VDDP charge of one read (C)", senseamp, ["q_vddp_read"])
+    report("senseamp, VDDP charge of one read at a small and a full split (C)", senseamp,
+           ["q_vddp_small", "q_vddp_read"])
     # SAE to Q has 1.0 ns in the read access budget (StrongARM 0.4 ns, latch and output 0.6 ns)
     for name in ("tq_small_bl", "tq_small_blb"):
         assert senseamp[name] <= 1.0e-9, f"{name} = {senseamp[name]*1e9:.2f} ns exceeds the 1.0 ns budget"

@@ -91,7 +91,8 @@ XCQ q 0 cparasitic c=12f
 .meas tran tq_small_bl TRIG v(sae) VAL={vdd/2} RISE=1 TD=14n TARG v(q) VAL={vdd/2} FALL=1 TD=14n
 .meas tran tq_small_blb TRIG v(sae) VAL={vdd/2} RISE=1 TD=24n TARG v(q) VAL={vdd/2} RISE=1 TD=24n
 
-* VDDP charge of one full-split read, strobe to the next strobe
+* VDDP charge of one read, strobe to the next strobe, at a small split and at a full one
+.meas tran q_vddp_small INTEG i(vidp) FROM=14n TO=24n
 .meas tran q_vddp_read INTEG i(vidp) FROM=34n TO=44n
 
 * Q before SAE falls and again after precharge, just before the next strobe
