@@ -21,9 +21,9 @@ XLPL outl outr VDDP VDDP sg13_lv_pmos w=0.6u l=0.2u
 XLPR outr outl VDDP VDDP sg13_lv_pmos w=0.6u l=0.2u
 
 * output precharge while SAE is low
-* dl and dr have no precharge of their own. They recharge through the cross-coupled NMOS to a
-* threshold below VDDP, and both start each read from VSS, so no state carries over. This saves their
-* swing and two gates on SAE.
+* dl and dr have no precharge of their own. Both end every decision at VSS and recharge through the
+* cross-coupled NMOS to a threshold below VDDP, so no state carries over. This saves their swing and
+* two gates on SAE.
 XPOL outl SAE VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
 XPOR outr SAE VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
 
