@@ -9,8 +9,11 @@ XPBR BLB PRE_N VDDA VDDA sg13_lv_pmos w=0.80u l=0.13u
 XPEQ BL  PRE_N BLB  VDDA sg13_lv_pmos w=0.40u l=0.13u
 
 * keeper, each side held at VDDA once the other side is low
-XKBL BL  BLB VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u
-XKBR BLB BL  VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u
+* Neither side ever fights a driver: the keeper of the falling line is gated by the line that stays
+* high. At 0.60 um it holds a read's split through 1 us of clock high at ff_hot, 85 C (0.15 um let
+* the column's leakage turn it round), and a wider one adds load for little more.
+XKBL BL  BLB VDDA VDDA sg13_lv_pmos w=0.60u l=0.13u
+XKBR BLB BL  VDDA VDDA sg13_lv_pmos w=0.60u l=0.13u
 
 .ends precharge
 
