@@ -12,7 +12,7 @@ namespace eval loads {
     variable column_line_ff [expr {16 * $pitch_x_um * $wire_ff_per_um}]
 
     # replica cells at the bottom of the left dummy column, on WLR
-    variable replica_cells 8
+    variable replica_cells 5
 }
 
 proc loads::ff {value} {

@@ -56,8 +56,8 @@ XROW14 PL2 PH3 WLENB CLAMP WL14 VDDP VSS rowdec_row
 XROW15 PL3 PH3 WLENB CLAMP WL15 VDDP VSS rowdec_row
 
 * replica row, always selected, loaded like a row of 16 cells
-* The 8 replica cells put 16 access gates on WLR in the array, so 16 more stand here, and its strap's
-* 10 fF of extracted wire is made up to a row's 20 fF.
+* The 5 replica cells put 10 access gates on WLR in the array, so 22 more stand here, and 10 fF
+* makes the replica strap's extracted wire up to about a row's 20 fF.
 XROWR VDDP VDDP WLENR CLAMP WLR VDDP VSS rowdec_row
 XLD0 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
 XLD1 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
@@ -75,6 +75,12 @@ XLD12 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
 XLD13 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
 XLD14 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
 XLD15 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
+XLD16 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
+XLD17 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
+XLD18 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
+XLD19 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
+XLD20 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
+XLD21 VSS WLR VSS VSS sg13_lv_nmos w=0.22u l=0.13u
 XWLR WLR VSS cparasitic c=10f
 
 .ends rowdec
