@@ -14,9 +14,8 @@ XDUT CLK RST_N CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12
 .save v(sup) i(vidd) i(viddl) v(vret_src) i(viret)
 .tran 1n {t_stop} 0 20n
 
-* Reset and wake at three times ngspice's default trtol, at which this bench has run since run C3.
-* The first wake after reset stopped at this setting in some runs of the other macro benches.
-.csparam trtol_rails=21
+* ngspice's default trtol throughout
+.csparam trtol_rails=7
 .csparam v_supply={vsup}
 .csparam v_retention={vret}
 .csparam t_from={t_start}

@@ -116,7 +116,10 @@ proc program {name} {
         }
         active {
             # two pairs to settle, then the measured window of four pairs
-            lappend cycles reset idle idle {loose 8}
+            # The whole run keeps the bench's own tolerance. Its window stopped on a timestep too
+            # small at the relaxed one, and the tight mark only gives the run its pause for the
+            # measures.
+            lappend cycles reset idle idle {tight 8}
             for {set row 0} {$row < 6} {incr row} {
                 if {$row == 2} { lappend cycles {mark start} }
                 lappend cycles [list write $row P] [list read $row pre]

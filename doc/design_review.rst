@@ -5,7 +5,8 @@ The plan was worked through twice before any circuit existed, with only the spec
 plan at hand, by taking concrete cases through it step by step. The first pass gave the findings O1 to
 B5, the second the cases R1 to R4. The first cut was then reviewed from its runs, which gave the
 cases G1 to Q1 and changed the architecture (the controller is now split across two rails). A review
-of the claims of runs C9 and C10 gave E1 to E9. Each row
+of the claims of runs C9 and C10 gave E1 to E9. The read whose wordline a replica bitline closes is
+a change of architecture, and its review gave T1 to T3, with T4 to T7 from its own runs. Each row
 gives the failing case, its severity, what the design does about it, and the bench or run that covers
 it now. Figures named here come from the runs listed in the README's results table.
 
@@ -371,3 +372,87 @@ run or test of its own.
        q_hold_sleep_ns at every corner, which the README and the datasheet quote.
      - pattern_crit at every corner, both patterns (run C12: 0.37 ns at ff_hot to 0.82 ns at
        ss_cold).
+
+
+Review of the replica-timed read
+--------------------------------
+
+The read wordline now closes when a replica bitline (RBL) crosses its detector's trip point, so each
+pair keeps a limited split that floats until SAE. The plan of this change was reviewed by reading
+before it was built, which gave T1 to T3 (T2 belongs to the drawn periphery, which comes next). T4 to
+T7 came from the runs that built it. Run names are those of doc/failures.md and the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Coverage and status
+   * - T1
+     - high
+     - The critical section keeps row 15 and column 15 and lumps every other cell. The replica column
+       is neither, so RBL falls slowly or not at all, the wordline stays open for the whole high
+       phase, and every corner bench passes on the old full-swing read.
+     - cells/crit_section.tcl keeps the whole replica column as devices (its five replica cells and
+       13 dummies on RBL), and the critical top carries RBL's precharge cell. The WLR driver and the
+       detector sit in the row decoder, which is devices in every top.
+     - Rows of our own on pattern_crit at every corner and both patterns: read_split (smallest split
+       at SAE on column 15, at least 241 mV) and read_wordline (widest read WL15, at most 4 ns, so a
+       wordline that RBL never closes fails it). tests/test_crit_section.py checks that the replica
+       column is kept.
+   * - T2
+     - medium
+     - A row strip drawn at a typed pitch drifts against the drawn array by 0.04 um a row and fails
+       LVS of the assembled core.
+     - Every strip takes its pitch from the drawn bitcell.
+     - Open. The periphery is not drawn yet, and the drawn array already takes its pitch from the
+       bitcell (3.04 um from ``make layout``).
+   * - T3
+     - medium
+     - ff_hot, column 15 holding 1 in row 15 and 0 in rows 0 to 14, clock held high after a read. The
+       high bitline faces 15 leaking access devices once the wordline has closed, and the split turns
+       round before the falling edge.
+     - A cross-coupled keeper in every precharge cell, 0.60 um wide, gated by the opposite bitline,
+       so it only ever sources into the high line. The datasheet gives 1 us as the longest clock high
+       time with a read pending that was run.
+     - clock_high at ff_hot and fs_hot (row clock_high_read, 0 bits wrong): row 15 read at the
+       ordinary clock and again with CLK held high for 1 us. Without the keeper the held read at
+       ff_hot was wrong (split -76 mV, run I1), and with it the split after 1 us is in the README.
+   * - T4
+     - medium
+     - A write keeps its rows open only if WDEN reaches the detector before RBL trips. In the runs of
+       H1, WDEN arrived 98 ps after WLEN against RBL's half-rail crossing 223 ps after it at ff_hot,
+       and 229 against 564 ps at ss_cold.
+     - None in this release. Five replica cells pull RBL down more slowly than the eight of those
+       runs, which widens the margin. A write flag latched before the edge would remove the race.
+     - A write whose rows closed early would leave wrong bits in pattern_crit (every corner) and
+       macro_write (sf_cold, 5 mismatch samples). No row measures the margin itself.
+   * - T5
+     - medium
+     - The detector's weak RBL pull-down also slows the rows' rise, so WLR leads WL15 by 160 to
+       220 ps and at ff_hot the read wordline is a pulse of about 0.13 ns at half rail. There the
+       split is set mostly by gate delay rather than by the cell current.
+     - None in this release. A two-stage detector (a skewed inverter on RBL, then a fast gate with
+       WLEN) would part the trip point from the rows' drive.
+     - read_split and read_wordline at every corner. The split's spread over mismatch was not run.
+   * - T6
+     - high
+     - The amplifier resized for the limited split (doc/sense_margin.md) needs 105 to 120 mV for six
+       sigma of its offset, its mean, the kickback and six times its rms noise, so a 150 mV split
+       leaves it short at every corner.
+     - The split is set to fit the amplifier: five replica cells, and read_split at twice the worst
+       sum (241 mV).
+     - read_split at every corner. The offset, kickback and noise are record runs (``make
+       sense-margin``), not CI.
+   * - T7
+     - low
+     - Once a write no longer fires the replica amplifier, a reset in the low phase of a read can
+       meet DONE, pulled low by ISO, against a stale toggle, and the strobe enable pulses while
+       precharge is on.
+     - Both strobe enables take AWAKE.
+     - ctrl_bench resets in every state, in the high phase and in the low phase before and after
+       DONE.
+

@@ -22,14 +22,17 @@ simulates the whole circuit at transistor level in ngspice.
     | RET PON CLAMP ISO |       |         |         |       |   VDDA    VDDP     VDDC
  +--v-----------+  +----v-------v--+  +---v---------v----+  |
  | to headers,  |  | rowdec, WLEN  |  | line drivers:    |  |
- | rowdec, Q    |  | buffer, clamps|  | PRE_N, WDEN on   |  |
- +--------------+  | replica row   |  | VDDA; SAE, SAER  |  |
-                   +----+-----+----+  | on VDDP          |  |
-                     WL |     | WLR   +--+-----+---------+  |
-                   +----v-----v----------v-----v---------+  |
-                   | precharge x16, array 16x16 in a     |  |
-                   | dummy ring (VDDA), writedrv x16,    |  |
-                   | senseamp x16 and a replica (DONE)   |--+--> Q[15:0]
+ | rowdec, Q    |  | buffer with   |  | PRE_N, WDEN on   |  |
+ +--------------+  | RBL detector, |  | VDDA; SAE, SAER  |  |
+                   | clamps, WLR   |  | on VDDP          |  |
+                   +----+-----+--^-+  +--+-----+---------+  |
+                     WL |  WLR|  |RBL    |     |            |
+                   +----v-----v--+-------v-----v---------+  |
+                   | array 16x16 in a dummy ring (VDDA), |  |
+                   | replica column (5 cells on RBL),    |  |
+                   | precharge and keeper x17,           |  |
+                   | writedrv x16, senseamp x16 and a    |--+--> Q[15:0]
+                   | replica (DONE)                      |
                    +-------------------------------------+
 ```
 

@@ -50,9 +50,20 @@ same net as VDD.
 ## Read and write cycle
 
 A cycle is taken at a rising CLK edge where CE and READY are both high. At that edge precharge ends and
-the addressed wordline opens for the high phase. On a write, D is driven onto the bitlines at the same
-time. On a read the sense amplifiers fire at the falling edge and Q follows. Q then holds its value
-until the next read, so a write or an idle cycle leaves it alone.
+the addressed wordline opens. On a write it stays open for the high phase while D is driven onto the
+bitlines, and a weak keeper holds the other bitline of each pair near VDDA. On a read the replica
+wordline opens five replica cells on the replica bitline (RBL) together with the row, and when RBL
+falls through its detector's trip point every read wordline closes, a few hundred picoseconds after
+the edge. Each bitline pair then floats with a split of about 250 to 350 mV until the falling edge,
+where the sense amplifiers fire and Q follows. Q holds its value until the next read, so a write or
+an idle cycle leaves it alone.
+
+Because the pair floats while CLK is high, the clock high time of a read is limited by the column's
+leakage. The keeper holds the high bitline against it, and the clock_high bench reads row 15 after
+the clock was held high for 1 us at ff_hot and fs_hot, 85 C, with column 15 holding the data that
+leaks most. It reads right, and the README gives the split left at SAE. We give 1 us as the maximum
+clock high time with a read pending, since nothing longer was run. The clock may stop low for any
+time.
 
 Every input passes through a latch that is transparent while CLK is low. The latches close shortly
 after the rising edge and reopen once the wordline and the write drivers are down in the low phase.
@@ -62,6 +73,7 @@ Inputs must therefore be valid before the rising edge and held a short time afte
 |---|---|---|---|
 | Clock period | 10 ns min | | specification |
 | CLK high and low time | 5 ns each | | all macro benches |
+| CLK high time with a read pending | 1 us max | ff_hot and fs_hot, 85 C, worst column data | clock_high bench, figure in the README |
 | Input setup to CLK rising (CE, WE, A, D, SLEEP) | 8.0 ns min | inputs valid by 2.0 ns after the previous rising edge | flow run F1 (logic) |
 | Input hold after CLK rising | 0.3 ns min | | all macro benches |
 | CLK rising to Q valid on a read | 8 ns max | ss, 1.08 V, -20 and 85 C | specification, measured figure in the README |
@@ -86,6 +98,25 @@ eight bits together have lost a tenth of VDD (q_hold_sleep_ns). That is no later
 falls by a tenth. In run C12 (schematic, every corner and both patterns) Q started to fall 0.37 ns
 (ff_hot) to 0.82 ns (ss_cold) after that edge, so a master that samples Q at the sleep edge still
 sees the last read word. The hold after a reset edge was not measured.
+
+## Sense margin
+
+Half of the smallest split at SAE covers six sigma of the amplifier's untrimmed offset with its mean,
+the kickback when the amplifier fires on the floating pair, and six times its rms noise. Their sum is
+largest at ff_hot, 120.1 mV, so the macro holds the smallest split at SAE to at least 241 mV at every
+corner (doc/sense_margin.md gives each term by corner, runs H2-3 to H2-5, schematic).
+
+| Term at ff_hot | Value | Source |
+|---|---|---|
+| Offset, mean plus six sigma of 40 samples | 89.3 mV | sense_offset bench, run H2-3 |
+| Kickback, split lost from SAE to the decision | 20.0 mV | sense_kickback bench, run H2-4 |
+| Noise, rms (six times in the sum) | 1.79 mV | sense_noise bench, run H2-5, an estimate |
+
+The noise is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a
+transient, so we ran .noise on the amplifier held at the operating point it passes through just after
+SAE rises (SAE high, inputs at the read's common mode, outputs held at VDDP) and integrated the
+input-referred noise up to 1/(2T), where T is the amplifier's integration time from a transient. The
+bitlines' kT/C noise is left out.
 
 ## Sleep and wake
 

@@ -369,3 +369,117 @@ Cause: `make test` depends on `all`, whose phony `layout` step draws the array a
 rewriting array.gds while signoff read it.
 Fix: none kept. CI runs the tests before the sign-off again, as it did (both commits reverted).
 Run: .ci/run of commit 418adb9, stopped after the array configuration failed.
+
+## Replica read closed too late with four replica cells
+
+Symptom: the split at SAE on column 15 was 629 to 631 mV, with WL15 open 0.55 to 0.58 ns at half
+rail, at tt, 1.08 V and 85 C.
+Cause: the loop from the wordline's rise through four replica cells to RBL's trip, the detector, the
+WLEN buffer, the row's NAND3 and its driver took about 550 ps, while a cell pulls its bitline down at
+about 1 V/ns.
+Fix: more replica cells, a detector that trips high in RBL's fall (RBL pull-down 0.6 um against
+5 um pull-ups), the WLEN buffer at 6/3 um and the row's NAND3 WLEN PMOS at 2 um with a 1.2 um driver
+NMOS. Eight cells gave 196 to 277 mV over the corners (runs H1-11 to H1-15), and five are used now
+(next entries).
+Run: the access bench and scratch decks on the working tree of run H1, on top of 6a56dfd.
+
+## Model bench held WLR through a voltage source
+
+Symptom: the model bench at tt stopped with "Timestep too small; initial timepoint: trouble with node
+vhold_wlr#branch".
+Cause: the deck holds every controller net with a 0 V source, and WLR now reaches the replica cells'
+gates in the extracted array. Under KLU a source on that net stops the first time point.
+Fix: nets that reach the array are held through 1 kohm. The model then ran in 82 s at tt with a
+leakage error of 0.039 % (run H1-18).
+Run: `signoff sim signoff/bailrail.toml model --corner tt` at a4708ca.
+
+## Sense budget missed at a 150 mV split
+
+Symptom: six sigma of the offset and its mean, the kickback and six times the rms noise came to 105
+to 120 mV at the five corners, against the 60 mV that half of a 150 mV split leaves after 15 mV for
+leakage.
+Cause: the offset is shared between the input pair and the cross-coupled NMOS, and on an 18 fF
+floating bitline the pair's area trades offset for kickback about one for one. Every plain sizing we
+tried landed at 115 to 160 mV.
+Fix: the split was raised instead. Five replica cells put the smallest split at SAE above twice the
+worst sum (241 mV), which the read_split row holds at every corner.
+Run: runs H2-3 to H2-5 (doc/sense_margin.md), then the access bench with eight, six and five replica
+cells at ff_hot and sf_cold (runs I5 to I7).
+
+## Kickback bench split collapsed before SAE
+
+Symptom: in the kickback bench the split fell from 150 to 62 mV before SAE.
+Cause: the critical section's kept cells sat at a metastable operating point and flipped about
+0.6 ns in, coupling into the floating pair.
+Fix: `.ic` sets every kept cell to a checkerboard.
+Run: sense_kickback at tt, on the working tree before fb720e4.
+
+## Offset bench on the critical section
+
+Symptom: 160 s per sample, and a 28.5 mV offset with mismatch off.
+Cause: the same metastable cells, and 772 devices in the section.
+Fix: the offset bench takes the extracted column as a lumped 18.2 fF (run H2-1), and only the kickback
+bench keeps the critical section.
+Run: `signoff sim benches/records.toml sense_offset --corner tt --samples 0` on a working tree.
+
+## Noise total about 4 % low
+
+Symptom: the known-resistor test of the noise bench read about 4 % low.
+Cause: ngspice's integrated noise stops at the last sweep point below the stop frequency.
+Fix: the bench integrates the spectrum out to 1/(2T) itself (9d26052).
+Run: tests/test_sense_offset.py on the noise bench.
+
+## Timestep too small on the supply node after the resizes
+
+Symptom: several macro runs stopped at about 26 ns, on the wake out of reset, with "Timestep too
+small ... trouble with node sup". The access bench at ss_cold and -20 C did so with the new amplifier
+and a 1.4/0.7 um strobe last stage, and with a 0.30/0.13 um keeper. A scratch probe of the same
+program stopped there with 0.15/0.13 and 0.15/0.26 um keepers and ran through without one. The active
+bench at tt stopped there with the row decoder's close path back at its old sizes (run I8).
+Cause: not found. The stop falls in the low phase after the first wake edge, while VDDP and VDDC charge
+through their headers, so any change in the load on those rails moves it.
+Fix: the strobe's last stage stays at 2/1 um, and each design sent to CI was run through the wake of
+the benches named in its runs. The keeper at 0.60 um ran through access, clock_high, active, wake and
+pattern_crit (runs I2 and I9).
+Run: access at fb720e4 and variants (run H2-6), H3-5 and its probes at e557aa5, active at run I8.
+
+## Power breakdown decks would not run
+
+Symptom: the metered copy of the top ran out of memory under KLU ("KLU mode cannot create a new
+element ... for .ic"), then failed its operating point and did not finish in 20 minutes.
+Cause: the stimulus's `.ic` on VDDP and VDDC landed on hub nodes that only 0 V sources touched, which
+have no diagonal entry under KLU, and KLU runs chains of zero-volt sources several times slower.
+Fix: the headers stay on the rails they feed, every supply pin gets a 1 Pohm tie to VSS, and the deck
+runs the sparse solver (84 s for 45 ns of the access program, against more than 210 s unfinished).
+Run: H3-2 and its scratch probes at 8c6dc81.
+
+## Column leakage turned a held read round
+
+Symptom: with the clock held high for 1 us after a read of row 15, column 15 holding 0 in every other
+row, the split at ff_hot fell from 234 mV at the wordline's close to -76 mV at SAE, and Q15 read
+wrong. At fs_hot it fell from 253 to 149 mV.
+Cause: the 15 other cells' access devices leak the high bitline down once the replica has closed the
+wordline, and nothing held it.
+Fix: a cross-coupled keeper in the precharge cell, widened from 0.15 to 0.60 um. At 0.60 um the split
+at ff_hot after 1 us is 122 mV and the read is right (run I2). A 1.0 um keeper kept less (106 mV),
+because the low line's keeper also conducts once the high line has drooped (run I3).
+Run: `signoff sim signoff/bailrail.toml clock_high --corner ff_hot,fs_hot` at 4cec7dc (run I1).
+
+## Strobe fired into precharge at reset
+
+Symptom: once writes stopped firing the replica, ctrl_bench reported "sense amplifiers fired during
+precharge" at a reset in the low phase of a read.
+Cause: a reset drops DONE at once through ISO, before the gated controller's flops clear, so the
+strobe enable saw DONE against a stale toggle for a moment. The bench had not met that parity before.
+Fix: both strobe enables take AWAKE.
+Run: `signoff sim signoff/bailrail.toml ctrl_bench` on the working tree of b7dc327's parent.
+
+## Row decoder back at its old sizes
+
+Symptom: with the WLEN buffer at 3/1.5 um and the rows' NAND3 and driver back at their sizes before
+the replica, the split at SAE came to 410 mV at sf_cold and 542 mV at ff_hot with six replica cells,
+and the active bench stopped at 26 ns (entry above).
+Cause: the slower close path lets the bitlines run on for longer at every corner.
+Fix: none kept. The decoder keeps the faster close path, which costs about 12 uW of active power
+(doc/power.md).
+Run: access at sf_cold and ff_hot and active at tt on a scratch tree (run I8).
