@@ -14,14 +14,12 @@ XDUT CLK RST_N CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12
 .save v(sup) i(vidd) i(viddl) v(vret_src) i(viret)
 .tran 1n {t_stop} 0 20n
 
-* ngspice's default trtol throughout
-.csparam trtol_rails=7
 .csparam v_supply={vsup}
 .csparam v_retention={vret}
 .csparam t_from={t_start}
 .csparam t_to={t_end}
 
-* The run itself is in the .control block of the stimulus, which pauses and resumes it.
+* The run itself is in the .control block of the stimulus.
 .control
 * Power over four write and read pairs, each write flipping its row, as the source voltage times the
 * average pin current (the 2 ohm drop is left out, under 0.2 %). The controller's VDDL is left out,

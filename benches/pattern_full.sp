@@ -14,12 +14,9 @@ XDUT CLK RST_N CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12
 .save v(xdut.vdda) v(vret) v(clk) v(vdd)
 .tran 1n {t_stop} 0 20n
 
-* Reset and wake at three times ngspice's default trtol, at which this bench has run since run C3.
-* The first wake after reset stopped at this setting in some runs of the other macro benches.
-.csparam trtol_rails=21
 .csparam t_hold_end={t_wake-30n}
 
-* The run itself is in the .control block of the stimulus, which pauses and resumes it.
+* The run itself is in the .control block of the stimulus.
 .control
 * retention rail reached before the wake
 meas tran vdda_end find v(xdut.vdda) at=$&t_hold_end

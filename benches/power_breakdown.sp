@@ -23,8 +23,6 @@ XDUT CLK RST_N CE WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12
 .save i(vidd) i(viddl) i(viret)
 .tran 1n {t_stop} 0 20n
 
-.csparam trtol_rails=21
-
 * one write (its row flips) and the read that follows, each from rising edge to rising edge, and the
 * write's first nanosecond, where the precharge devices turn off as the write stacks turn on
 .csparam t_write=100n

@@ -62,17 +62,11 @@ proc fail {message} {
 #                   high is sampled that much later.
 #   mark NAME       a time mark t_NAME at the next cycle's edge, for the bench's windows
 #   ce ROW          CE high with a read of ROW, held through the wake (the master waits for READY)
-#   loose NS        the truncation tolerance is relaxed NS ns after the last edge (see below)
-#   tight NS        the bench's own tolerance returns NS ns after the last edge
 proc program {name} {
     set cycles {}
     switch -- $name {
         pattern_full - pattern_crit {
-            # Only the full array relaxes its tolerance. One critical run stopped at the looser
-            # setting, and the critical program keeps ngspice's default throughout.
-            set relaxed [expr {$name eq "pattern_full"}]
             lappend cycles reset idle idle
-            if {$relaxed} { lappend cycles {loose 8} }
             for {set row 0} {$row < 16} {incr row} { lappend cycles [list write $row P] }
             # The access sequences run on the critical netlist only, at every corner, so the full
             # array spends its cycles on the pattern itself.
@@ -87,11 +81,8 @@ proc program {name} {
             # The critical program reads row 15 into the sleep edge, so Q holds eight ones there
             # at either pattern and the bench measures how long Q holds after that edge.
             lappend cycles [expr {$name eq "pattern_crit" ? "read 15 pre" : "idle"}] {mark sleep} sleep
-            # back to the bench's own tolerance in the quiet middle of the hold, well before the wake
-            if {$relaxed} { lappend cycles {tight 1000} }
             lappend cycles {stop 3000} wake idle {mark wake}
             for {set row 0} {$row < 16} {incr row} {
-                if {$row == 1 && $relaxed} { lappend cycles {loose 8} }
                 if {$row == 15} { lappend cycles {mark last} }
                 lappend cycles [list read $row wake]
             }
@@ -116,10 +107,7 @@ proc program {name} {
         }
         active {
             # two pairs to settle, then the measured window of four pairs
-            # The whole run keeps the bench's own tolerance. Its window stopped on a timestep too
-            # small at the relaxed one, and the tight mark only gives the run its pause for the
-            # measures.
-            lappend cycles reset idle idle {tight 8}
+            lappend cycles reset idle idle
             for {set row 0} {$row < 6} {incr row} {
                 if {$row == 2} { lappend cycles {mark start} }
                 lappend cycles [list write $row P] [list read $row pre]
@@ -143,6 +131,10 @@ proc netlist_of {name} {
 
 proc start_form {name} {
     return [expr {$name eq "clock_high" ? "L" : "N"}]
+}
+
+proc measures_in_control {name} {
+    return [expr {$name in {pattern_full active}}]
 }
 
 # programs that measure the read split and the wordline width on their reads of row 15
@@ -206,7 +198,6 @@ proc write_program {name} {
     for {set i 0} {$i < 16} {incr i} { set waves(D$i) [list [list 0 $low]] }
     set clock [list [list 0 0]]
     set marks {}
-    set tolerances {}
     set samples {}
     set checks {}
     set row15_reads {}
@@ -223,12 +214,6 @@ proc write_program {name} {
         set previous [expr {$edge - $period}]
         if {$op eq "mark"} {
             lappend marks [lindex $cycle 1] $edge
-            continue
-        }
-        if {$op in {loose tight}} {
-            set after [lindex $cycle 1]
-            if {![string is double -strict $after] || $after <= 0} { fail "$name: bad time in '$cycle'" }
-            lappend tolerances $op [expr {$previous + $after}]
             continue
         }
         if {$op eq "stop"} {
@@ -384,22 +369,12 @@ proc write_program {name} {
         lappend lines ".param t_$mark=[format %.10gn $time]"
     }
 
-    # Between a loose and a tight mark the run takes ten times ngspice's default trtol, which with
-    # our reltol of 1e-4 allows the truncation error of ngspice's own defaults. Reset and wake run
-    # at the bench's trtol_rails, because runs stopped there at looser settings. Each switch pauses
-    # and resumes the run, and ngspice takes a deck's .meas at the first pause, so these programs
-    # sample Q in .control after the last resume and their benches take every measure there.
+    # The full array's and the active bench's decks take their measures in .control, so the run and
+    # the Q samples are there too.
+    set in_control [measures_in_control $name]
     set measure_prefix .
-    if {[llength $tolerances]} {
-        lappend lines "" "* truncation tolerance by stretch of the program, then the Q samples"
-        lappend lines ".control" "option trtol=\$&trtol_rails"
-        set command run
-        foreach {kind time} $tolerances {
-            lappend lines "stop when time > [format %.10gn $time]" $command "delete all"
-            lappend lines [expr {$kind eq "loose" ? "option trtol=70" : "option trtol=\$&trtol_rails"}]
-            set command resume
-        }
-        lappend lines resume
+    if {$in_control} {
+        lappend lines "" "* the run, then the Q samples" ".control" run
         set measure_prefix ""
     } else {
         lappend lines "" "* Q samples"
@@ -414,10 +389,10 @@ proc write_program {name} {
             lappend table "$measure $kind [base_bit $form $row $bit]"
         }
     }
-    if {[llength $tolerances]} { lappend lines ".endc" }
+    if {$in_control} { lappend lines ".endc" }
     if {[measures_split $name]} {
         if {![llength $row15_reads]} { fail "$name: no read of row 15 to measure the split on" }
-        if {[llength $tolerances]} { fail "$name: the split is measured only in a program without pauses" }
+        if {$in_control} { fail "$name: the split is measured only in a program that measures outside .control" }
         lappend lines {*}[split_measures $row15_reads]
     }
 

@@ -127,40 +127,19 @@ def test_access_sequences_run_on_the_critical_netlist():
     assert full.count("hold") == 16
 
 
-def tolerance_stretches(name):
-    """(start, end, trtol) of each stretch that the stimulus's .control block runs, in ns."""
-    lines = (ROOT / "benches" / "stim" / f"{name}.inc").read_text().splitlines()
-    marks = {m[1]: float(m[2]) for m in (re.match(r"\.param (t_\w+)=([\d.]+)n$", line) for line in lines) if m}
-    stretches, start, trtol = [], 0.0, None
-    for line in lines:
-        if line.startswith("option trtol="):
-            trtol = line.split("=", 1)[1]
-        elif line.startswith("stop when time > "):
-            end = float(line.split(">")[1].strip().rstrip("n"))
-            stretches.append((start, end, trtol))
-            start = end
-    stretches.append((start, marks["t_stop"], trtol))
-    return stretches, marks
+def test_macro_programs_run_at_the_default_tolerance():
+    # every stretch of every program runs at ngspice's default trtol, so no stimulus sets one
+    for path in (ROOT / "benches" / "stim").glob("*.inc"):
+        text = path.read_text()
+        assert "option trtol" not in text and "stop when" not in text, path.name
+    for name in ("pattern_full", "active"):
+        lines = (ROOT / "benches" / "stim" / f"{name}.inc").read_text().splitlines()
+        start = lines.index(".control")
+        assert lines[start + 1] == "run"
+        assert lines.index(".endc") > start + 2
 
 
-def test_rails_switch_at_the_benchs_own_tolerance():
-    # the three wake edges sit in stretches at trtol_rails, and the reads and writes at the loose
-    # setting
-    stretches, marks = tolerance_stretches("pattern_full")
-    assert [trtol for *_, trtol in stretches] == ["$&trtol_rails", "70"] * 2
-
-    def trtol_at(time):
-        return next(trtol for start, end, trtol in stretches if start <= time < end)
-
-    for edge in (10, 20, 30, marks["t_wake"] - 20, marks["t_wake"] - 10, marks["t_wake"]):
-        assert trtol_at(edge) == "$&trtol_rails"
-    assert trtol_at(marks["t_sleep"] - 100) == "70"
-    assert trtol_at(marks["t_last"]) == "70"
-    stretches, marks = tolerance_stretches("active")
-    assert stretches[1][0] < marks["t_start"] and stretches[1][2] == "70"
-
-
-def test_paused_benches_measure_in_control():
+def test_benches_run_in_control_measure_there():
     # ngspice takes a deck's .meas at the first pause, before the samples exist
     for name in ("pattern_full", "active"):
         stimulus = (ROOT / "benches" / "stim" / f"{name}.inc").read_text()
@@ -168,7 +147,7 @@ def test_paused_benches_measure_in_control():
         assert ".control" in stimulus
         assert not re.search(r"^\.meas", stimulus + deck, re.MULTILINE | re.IGNORECASE)
         assert re.search(r"^quit\n\.endc\n\.end\n?$", deck, re.MULTILINE)
-        assert re.search(r"^\.csparam trtol_rails=\d+$", deck, re.MULTILINE)
+        assert "trtol" not in deck
     for name in ("pattern_crit", "wake", "access", "retention"):
         assert ".control" not in (ROOT / "benches" / "stim" / f"{name}.inc").read_text()
 

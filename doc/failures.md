@@ -483,3 +483,15 @@ Cause: the slower close path lets the bitlines run on for longer at every corner
 Fix: none kept. The decoder keeps the faster close path, which costs about 12 uW of active power
 (doc/power.md).
 Run: access at sf_cold and ff_hot and active at tt on a scratch tree (run I8).
+
+## Relaxed tolerance stops after the replica read
+
+Symptom: with five replica cells the active bench at tt stopped at 117 ns, in its measured window at
+ten times ngspice's default trtol, and pattern_full at tt with pat 0 stopped at 3248 ns, on the wake
+at three times it, both with "Timestep too small ... trouble with node sup" (run I9). The same
+benches had run through with eight replica cells and the earlier amplifier.
+Cause: not found beyond the tolerance. Both runs went through at the default where they were rerun.
+Fix: every macro program now runs at ngspice's default trtol, and the stimulus no longer switches it.
+The active bench then gave 156.7 uW at tt (run I9).
+Run: `signoff sim signoff/bailrail.toml active --corner tt` and `pattern_full --corner tt` at 0676a2e's
+parent.
