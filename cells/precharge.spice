@@ -1,12 +1,13 @@
 * precharge: bitline pair restore and equalise to VDDA
 .subckt precharge BL BLB PRE_N VDDA
 
-* restore 20 fF from 0 to 95 % in about 1.5 ns
-XPBL BL  PRE_N VDDA VDDA sg13_lv_pmos w=0.80u l=0.13u
-XPBR BLB PRE_N VDDA VDDA sg13_lv_pmos w=0.80u l=0.13u
+* restore, narrowed from 0.80 um to cut PRE_N's charge; pattern_crit's writes followed by reads check
+* that a written line is back by the next edge
+XPBL BL  PRE_N VDDA VDDA sg13_lv_pmos w=0.60u l=0.13u
+XPBR BLB PRE_N VDDA VDDA sg13_lv_pmos w=0.60u l=0.13u
 
 * equaliser, removes the last of the split before the wordline opens
-XPEQ BL  PRE_N BLB  VDDA sg13_lv_pmos w=0.40u l=0.13u
+XPEQ BL  PRE_N BLB  VDDA sg13_lv_pmos w=0.30u l=0.13u
 
 * keeper, each side held at VDDA once the other side is low
 * Neither side ever fights a driver: the keeper of the falling line is gated by the line that stays
@@ -23,6 +24,6 @@ XKBR BLB BL  VDDA VDDA sg13_lv_pmos w=0.60u l=0.13u
 .subckt precharge_driver IN PRE_N VDDA VSS
 XP1 mid IN  VDDA VDDA sg13_lv_pmos w=0.8u l=0.13u
 XN1 mid IN  VSS  VSS  sg13_lv_nmos w=0.4u l=0.13u
-XP2 PRE_N mid VDDA VDDA sg13_lv_pmos w=3.2u l=0.13u
-XN2 PRE_N mid VSS  VSS  sg13_lv_nmos w=1.6u l=0.13u
+XP2 PRE_N mid VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u
+XN2 PRE_N mid VSS  VSS  sg13_lv_nmos w=1.2u l=0.13u
 .ends precharge_driver

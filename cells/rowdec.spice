@@ -91,10 +91,11 @@ XP Y A VDDP VDDP sg13_lv_pmos w=0.84u l=0.13u
 XN Y A VSS  VSS  sg13_lv_nmos w=0.42u l=0.13u
 .ends rowdec_inv
 
-* WLEN driver, 16 three-input gates (about 50 fF) and the line across them
+* WLEN driver, 16 three-input gates and the line across them, sized between the speed of the early
+* close and the charge it draws every cycle
 .subckt rowdec_enable A Y VDDP VSS
-XP Y A VDDP VDDP sg13_lv_pmos w=6.0u l=0.13u
-XN Y A VSS  VSS  sg13_lv_nmos w=3.0u l=0.13u
+XP Y A VDDP VDDP sg13_lv_pmos w=4.0u l=0.13u
+XN Y A VSS  VSS  sg13_lv_nmos w=2.0u l=0.13u
 .ends rowdec_enable
 
 * WLENN = !(WLEN & (RBL | WDEN)), skewed high on RBL so the rows close early in RBL's fall
@@ -118,8 +119,8 @@ XNB NS B VSS VSS  sg13_lv_nmos w=0.60u l=0.13u
 .subckt rowdec_row PL PH WLEN CLAMP WL VDDP VSS
 XPA WLN PL   VDDP VDDP sg13_lv_pmos w=0.42u l=0.13u
 XPB WLN PH   VDDP VDDP sg13_lv_pmos w=0.42u l=0.13u
-* wide on WLEN, because its rise starts the early close of a read
-XPC WLN WLEN VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u
+* wider on WLEN, because its rise starts the early close of a read; each um costs charge every cycle
+XPC WLN WLEN VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u
 * three-high stack, widened to keep the fall near an inverter's
 XNC WLN WLEN N1  VSS  sg13_lv_nmos w=0.90u l=0.13u
 XNB N1  PH   N2  VSS  sg13_lv_nmos w=0.90u l=0.13u
