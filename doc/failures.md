@@ -463,7 +463,7 @@ wordline, and nothing held it.
 Fix: a cross-coupled keeper in the precharge cell, widened from 0.15 to 0.60 um. At 0.60 um the split
 at ff_hot after 1 us is 122 mV and the read is right (run I2). A 1.0 um keeper kept less (106 mV),
 because the low line's keeper also conducts once the high line has drooped (run I3).
-Run: `signoff sim signoff/bailrail.toml clock_high --corner ff_hot,fs_hot` at 4cec7dc (run I1).
+Run: `signoff sim signoff/bailrail.toml clock_high --corner ff_hot,fs_hot` at 5ef771c (run I1).
 
 ## Strobe fired into precharge at reset
 
@@ -472,7 +472,7 @@ precharge" at a reset in the low phase of a read.
 Cause: a reset drops DONE at once through ISO, before the gated controller's flops clear, so the
 strobe enable saw DONE against a stale toggle for a moment. The bench had not met that parity before.
 Fix: both strobe enables take AWAKE.
-Run: `signoff sim signoff/bailrail.toml ctrl_bench` on the working tree of b7dc327's parent.
+Run: `signoff sim signoff/bailrail.toml ctrl_bench` on the working tree that became d8c833f.
 
 ## Row decoder back at its old sizes
 
@@ -493,5 +493,4 @@ benches had run through with eight replica cells and the earlier amplifier.
 Cause: not found beyond the tolerance. Both runs went through at the default where they were rerun.
 Fix: every macro program now runs at ngspice's default trtol, and the stimulus no longer switches it.
 The active bench then gave 156.7 uW at tt (run I9).
-Run: `signoff sim signoff/bailrail.toml active --corner tt` and `pattern_full --corner tt` at 0676a2e's
-parent.
+Run: `signoff sim signoff/bailrail.toml active --corner tt` and `pattern_full --corner tt` at 2ed8846.
