@@ -57,7 +57,7 @@ Metal3 to the VSS strap. Every port is labelled on metal in the top cell.
 
 The left dummy column is the replica column. Its left bitline is RBL, which leaves the array at the bottom
 like the data bitlines, and its right bitline stays tied to VDDA. The cells at the bottom of the column
-(DL_0 and up, 8 of them, set by `replica_cells` in `cells/loads.tcl`, which both the layout and the
+(DL_0 and up, five of them, set by `replica_cells` in `cells/loads.tcl`, which both the layout and the
 schematic read) are replica cells. Each has its QB pull-up drain strapped on Metal1 to the VDDA rail, so
 QB is VDDA and Q holds 0, and a read pulls RBL down through the access device and pull-down exactly as a
 data cell pulls its bitline. Their wordlines run right on Metal3 into the gap beside the first memory
@@ -69,10 +69,10 @@ with QB renamed VDDA, so the two cells can't differ in their devices. The row de
 the whole high phase, so RBL always falls to VSS, and on a read it closes the data rows once RBL falls
 through its detector's trip point.
 
-With 8 replica cells the split of column 15 at SAE stays between 196 and 277 mV over the five corners,
-and WL15 is open for 0.11 ns (ff_hot) to 0.36 ns (ss_cold) at half rail. These are schematic figures on
-the extracted array, from runs H1-11 to H1-15 (`signoff sim signoff/bailrail.toml access` at each corner's
-own supply and temperature, ss_cold at -20 and 85 C, commit a4708ca).
+The number of replica cells sets the split that the early close leaves. Eight cells gave 196 to
+277 mV over the five corners (runs H1-11 to H1-15, commit a4708ca), below the 241 mV that the sense
+amplifier's budget asks for (doc/sense_margin.md), so the column now has five. The README gives the
+split of the latest sign-off run at every corner.
 
 | Port | Layer | Place |
 |---|---|---|
