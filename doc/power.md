@@ -32,61 +32,61 @@ so the headers' row can come out slightly negative.
 
 ## Read and write at typical
 
-The design of commit ddde22b, without the keeper (run H3-11, `make power-breakdown`), schematic
-periphery on the extracted array. Run H3-2, the same design before the edge window was added, gave
-the same write and read figures to 0.1 uW.
+The macro of commit 7d92eaf (run I11, `make power-breakdown`), schematic periphery on the extracted
+array. A read opens the row and five replica cells, closes the row once RBL trips and fires the 16
+amplifiers and the replica at the falling edge. A write keeps its row open for the high phase and
+fires no amplifier.
 
 | block | rail | write uW | write VSS uA | read uW | read VSS uA | edge uW | edge VSS uA |
 |---|---|---:|---:|---:|---:|---:|---:|
-| cells | VDDA | 10.8 | 16.5 | -1.3 | 47.7 | 58.4 | -246.3 |
-| precharge and equaliser | VDDA | 83.1 | 0.0 | 59.0 | 0.0 | -29.0 | 0.0 |
-| PRE_N driver | VDDA | 13.1 | 10.4 | 13.0 | 10.3 | 122.3 | 11.9 |
-| WDEN driver | VDDA | 13.2 | 12.0 | 0.0 | -0.5 | 119.9 | 13.2 |
-| write drivers | VSS only | 0.0 | 61.0 | 0.0 | 1.1 | 0.0 | 653.6 |
-| row decoder and wordline drivers | VDDP | 18.8 | 15.8 | 22.8 | 18.7 | 130.0 | -30.6 |
-| sense amplifiers | VDDP | 0.9 | 0.2 | 75.0 | 74.0 | 47.6 | -65.8 |
-| replica amplifier | VDDP | 5.4 | 4.8 | 5.4 | 5.1 | -1.2 | -0.4 |
-| SAE and SAER drivers and loads | VDDP | 18.7 | 15.6 | 37.9 | 31.2 | -3.2 | -12.8 |
-| Q stages | VDD | 1.1 | 0.0 | 13.4 | 0.0 | 0.0 | 0.0 |
-| headers' own | VDD, VRET | 0.0 | 1.2 | -5.9 | -6.5 | -259.4 | -350.4 |
-| macro, controller left out | VDD, VRET | 164.9 | | 219.2 | | 185.4 | |
-| controller | VDDL | 98.9 | 80.4 | 131.7 | 109.5 | 240.6 | 394.0 |
+| headers' own drivers | VDD, VRET | 0.3 | 0.8 | -5.2 | -6.9 | -309.7 | -373.6 |
+| PRE_N driver | VDDA | 10.1 | 8.4 | 9.7 | 8.1 | 95.1 | 10.3 |
+| WDEN driver | VDDA | 12.7 | 11.4 | -0.0 | -0.7 | 117.1 | 12.6 |
+| SAE and SAER drivers and loads | VDDP | 0.0 | 0.3 | 17.4 | 14.3 | -1.2 | -4.2 |
+| row decoder and wordline drivers | VDDP | 25.5 | 21.1 | 29.4 | 23.7 | 151.4 | 6.5 |
+| precharge, equaliser and keeper | VDDA | 82.4 | 0.0 | 27.2 | 0.0 | 110.5 | 0.0 |
+| write drivers | VSS only | 0.0 | 60.0 | 0.0 | 1.4 | 0.0 | 601.4 |
+| sense amplifiers | VDDP | 5.3 | 1.9 | 66.1 | 69.1 | 16.5 | -33.5 |
+| Q stages on VDD | VDD | -0.0 | 0.0 | 13.5 | 0.0 | 0.1 | 0.0 |
+| replica amplifier | VDDP | 0.1 | 0.0 | 4.3 | 4.3 | -0.5 | -0.5 |
+| wire loads | VSS only | 0.0 | -0.0 | 0.0 | -0.0 | 0.0 | 33.0 |
+| cells | VDDA | 8.4 | 16.7 | -0.5 | 19.7 | -7.7 | -221.2 |
+| controller (VDDL) | VDDL, VDDC | 91.6 | 75.5 | 131.5 | 110.9 | 236.4 | 354.2 |
+| macro, controller left out | VDD, VRET | 144.8 | | 162.0 | | 171.5 | |
 
-With the keeper of commit e557aa5 (run H3-7, `make power-breakdown`):
+| rail | write uA | read uA | edge uA |
+|---|---:|---:|---:|
+| VDD | 120.68 | 135.03 | 142.94 |
+| VRET | -0.00 | -0.00 | 0.00 |
+| VDDL | 76.37 | 109.54 | 197.02 |
+| VDDA | 94.66 | 30.39 | 262.51 |
+| VDDP | 25.81 | 97.68 | 138.45 |
+| VDDC | 62.50 | 101.92 | 242.72 |
 
-| block | rail | write uW | write VSS uA | read uW | read VSS uA | edge uW | edge VSS uA |
-|---|---|---:|---:|---:|---:|---:|---:|
-| cells | VDDA | 9.0 | 16.8 | -0.9 | 47.8 | 30.5 | -227.2 |
-| precharge, equaliser and keeper | VDDA | 85.3 | 0.0 | 60.8 | 0.0 | 53.0 | 0.0 |
-| PRE_N driver | VDDA | 12.6 | 9.9 | 12.5 | 10.0 | 120.2 | 11.8 |
-| WDEN driver | VDDA | 12.4 | 11.4 | 0.0 | -0.7 | 116.8 | 13.1 |
-| write drivers | VSS only | 0.0 | 62.7 | 0.0 | 1.7 | 0.0 | 659.6 |
-| row decoder and wordline drivers | VDDP | 18.6 | 15.5 | 22.6 | 18.6 | 129.5 | -24.8 |
-| sense amplifiers | VDDP | 4.6 | 1.2 | 81.3 | 81.1 | 43.6 | -60.1 |
-| replica amplifier | VDDP | 5.5 | 4.8 | 5.3 | 5.1 | -1.2 | -0.4 |
-| SAE and SAER drivers and loads | VDDP | 18.7 | 16.1 | 37.9 | 30.8 | -3.0 | -12.0 |
-| Q stages | VDD | 1.1 | 0.0 | 13.5 | 0.0 | 0.0 | 0.0 |
-| headers' own | VDD, VRET | 2.3 | 3.4 | -6.3 | -7.3 | -290.8 | -376.8 |
-| macro, controller left out | VDD, VRET | 170.0 | | 226.6 | | 198.7 | |
-| controller | VDDL | 99.3 | 80.7 | 132.1 | 110.1 | 239.5 | 393.5 |
+The mean of the write and the read (153.4 uW) is within 1.5 uW of the active bench, which averages
+four pairs (152.0 uW, run I10). The read now costs 162.0 uW, against 219.2 uW with the full-swing
+read and the earlier amplifier (run H3-11 below), and the write 144.8 against 164.9 uW. The bitlines
+of a read (precharge and keeper, 27.2 uW, of which RBL's full swing is about 5 uW) went down by more
+than half. The amplifiers take 66.1 uW of the read, their strobes 17.4 uW and the row decoder
+29.4 uW, which with the Q stages is most of what is left. The write is dominated by its full-swing
+bitlines, which the precharge restores (82.4 uW), and the row decoder.
 
-By rail, in uA:
+The full-swing design of commit ddde22b, without the keeper (run H3-11), for comparison:
 
-| rail | write, H3-11 | read, H3-11 | write, H3-7 | read, H3-7 |
-|---|---:|---:|---:|---:|
-| VDD | 137.4 | 182.7 | 141.7 | 188.9 |
-| VDDA | 100.1 | 58.9 | 99.3 | 60.3 |
-| VDDP | 36.4 | 117.5 | 39.5 | 122.6 |
-| VDDL | 82.4 | 109.7 | 82.7 | 110.1 |
-| VRET | 0.0 | 0.0 | 0.0 | 0.0 |
-
-The mean of the write and the read (192.1 uW without the keeper, 198.3 uW with it) is within 2 uW of
-the active bench, which averages four pairs.
-
-The read is dominated by VDDP. The sense amplifiers take 75 uW, their strobes 38 uW and the decoder
-23 uW, while the bitlines (precharge, 59 uW) cost less than the amplifiers. The cells return 47.7 uA
-to VSS in the read, which is the bitlines' discharge through the open row. With the full-phase
-wordline each low bitline falls by about 1 V.
+| block | rail | write uW | read uW |
+|---|---|---:|---:|
+| cells | VDDA | 10.8 | -1.3 |
+| precharge and equaliser | VDDA | 83.1 | 59.0 |
+| PRE_N driver | VDDA | 13.1 | 13.0 |
+| WDEN driver | VDDA | 13.2 | 0.0 |
+| row decoder and wordline drivers | VDDP | 18.8 | 22.8 |
+| sense amplifiers | VDDP | 0.9 | 75.0 |
+| replica amplifier | VDDP | 5.4 | 5.4 |
+| SAE and SAER drivers and loads | VDDP | 18.7 | 37.9 |
+| Q stages | VDD | 1.1 | 13.4 |
+| headers' own | VDD, VRET | 0.0 | -5.9 |
+| macro, controller left out | VDD, VRET | 164.9 | 219.2 |
+| controller | VDDL | 98.9 | 131.7 |
 
 ## Where the write's VDDA current goes
 
@@ -110,58 +110,46 @@ which PRE_N's rising edge couples in through their gates, while the write driver
 the bitlines. An overlap of PRE_N and WDEN would show there as charge drawn from VDDA. We therefore
 left the PRE_N and WDEN drivers as they are.
 
-The larger saving on the write side is in VDDP. A write fires the replica amplifier and the SAER line
-with its 15 dummy loads only to raise DONE, which ends the cycle and restarts precharge. That costs
-24 uW of the write's 170 uW (strobes 18.7 uW, replica 5.5 uW). Precharge could restart from the
-falling edge on a write instead, once WDEN is down, which is a change to the controller's DONE and
-toggle logic that has not been made or simulated.
+The larger saving on the write side was in VDDP. A write fired the replica amplifier and the SAER
+line with its 15 dummy loads only to raise DONE, which ended the cycle and restarted precharge, and
+that cost 24 uW of the write's 170 uW (strobes 18.7 uW, replica 5.5 uW). The controller now fires no
+strobe on a write and leaves its toggle alone, so precharge returns as soon as the row is down, and
+the write's strobe and replica rows above read 0.0 and 0.1 uW.
 
 ## Keeper
 
-The precharge cell holds a cross-coupled pair of 0.15/0.13 um PMOS devices from VDDA, each bitline's
+The precharge cell holds a cross-coupled pair of 0.60/0.13 um PMOS devices from VDDA, each bitline's
 keeper gated by the other bitline. It conducts only once the other bitline is low, so it never pulls
 against the write driver or the cell that is discharging a bitline. In a write it feeds the undriven
-bitline while the cell flips, 73 fC over the write's first nanosecond at typical (the precharge row's
-edge window, 44 fC drawn in run H3-7 against 24 fC returned in run H3-11). The access bench prints
-bl_undriven_min_mv, the lowest level of the undriven bitline of column 15 during the program's two
-writes, from the rising edge to WDEN falling.
+bitline while the cell flips, and in a read it holds the high line against the column's leakage while
+the pair floats. The access bench prints bl_undriven_min_mv, the lowest level of the undriven bitline
+of column 15 during the program's two writes, from the rising edge to WDEN falling.
 
-| run | corner | keeper | bl_undriven_min_mv | read_access (ns) | precharge_margin_ns | bit errors |
-|---|---|---|---:|---:|---:|---:|
-| H3-10 | tt, 1.08 V, -20 C | none | 579 | 6.427 | 0.983 | |
-| H3-9 | tt, 1.08 V, -20 C | 0.15/0.13 | 688 | 6.432 | 0.982 | 0 |
-| H3-9 | tt, 1.08 V, 85 C | 0.15/0.13 | 708 | 6.443 | 0.988 | 0 |
-| H3-3 | ss_cold, 1.08 V, -20 C | none | 610 | 6.801 | 1.217 | 0 |
-| H3-4 | ss_cold, 1.08 V, -20 C | 0.15/0.13 | 709 | 6.806 | 1.217 | 0 |
-| H3-6 | sf_cold, 5 mismatch samples | 0.15/0.13 | 643 to 737 | 6.399 to 6.439 | | 0 in every sample |
+| run | corner | keeper | bl_undriven_min_mv |
+|---|---|---|---:|
+| H3-3 | ss_cold, 1.08 V, -20 C | none | 610 |
+| H3-4 | ss_cold, 1.08 V, -20 C | 0.15/0.13 | 709 |
+| I2 | ss_cold, 1.08 V, -20 C | 0.60/0.13 | 902 |
+| I3 | ss_cold, 1.08 V, -20 C | 1.00/0.13 | 920 |
 
-A keeper of this size does not hold the undriven bitline at VDDA. It lifts the lowest level by about
-100 mV, most likely because the cell pulls the bitline down before the driven side has fallen far
-enough to turn the keeper fully on (not traced). At 0.30/0.13 um the access bench at ss_cold stopped
-in the wake with "timestep too small" (run H3-5). A probe deck of the same program with more nodes
-saved, which is not kept in the project, stopped at the same point (26.25 ns, node sup) with the
-0.15/0.13 and 0.15/0.26 keepers as well, and ran through without a keeper. The smallest device is
-kept because the access and macro_write benches ran through with it. The other macro benches
-(pattern_crit, pattern_full, wake, retention, power_up, model) have not been run with the keeper, and
-they may stop in the wake the same way.
-
-The keeper costs power in the full-swing read. With the low bitline near VSS, the keeper holds the
-high one at VDDA, and the amplifiers then take 6.3 uW more (81.3 against 75.0 uW in runs H3-7 and
-H3-11). The write costs 5.1 uW more, mostly in the amplifiers as well (4.6 against 0.9 uW), which was
-not traced. With a read split limited to about 200 mV, the keeper stays nearly off in a read, and it
-then gives little help either against the column's leakage when a limited split is held with the
-clock high.
+The undriven line still dips, because the cell pulls it down before the driven side has fallen far
+enough to turn the keeper fully on. Widening the keeper beyond 0.60 um lifts the dip little and keeps
+less of a held read's split (doc/failures.md), so 0.60 um is used. The README gives the level of the
+latest sign-off run.
 
 ## Active power
 
 | run | design | p_active_uw | p_ctrl_uw |
 |---|---|---:|---:|
-| H3-1 | commit 6a56dfd, no keeper | 190.0 | 110.0 |
+| H3-1 | commit 6a56dfd, full-swing read | 190.0 | 110.0 |
 | H3-8 | commit e557aa5, keeper 0.15/0.13 | 196.5 | 110.4 |
+| I4 | commit b7dc327, replica read (eight cells), resized amplifier, keeper 0.60 um, no strobe on a write | 155.3 | 106.2 |
+| I9 | commit 2ed8846, five replica cells | 156.7 | 106.2 |
+| I10 | the design of commit 7d92eaf: precharge, PRE_N driver and WLEN path sized down | 152.0 | 106.2 |
 
-The keeper takes 6.4 uW of the 10 uW that was left under the specification's 200 uW, and no bit was
-read wrong in either run. The write side offers no waste of that size on VDDA, so the aim of 120 uW
-rests on the limited read split, the smaller amplifier and the write's replica strobe above.
+The aim of 120 uW is not met and stays open in signoff/pending. What is left is mostly in the
+amplifiers' own charge, the write's full-swing bitlines and the row decoder, and each of those was
+sized for a margin that the macro needs (the sense budget, the write at sf_cold and the early close).
 
 ## Runs
 
@@ -169,6 +157,11 @@ Every figure here is schematic periphery on the extracted array (the signoff tag
 
 | run | command | commit |
 |---|---|---|
+| I2, I3 | `signoff sim signoff/bailrail.toml access --corner ss_cold --at temp=-20` with a 0.60 and a 1.00 um keeper | 0743ed9 with the keeper widened |
+| I4 | `signoff sim signoff/bailrail.toml active --corner tt` | b7dc327 |
+| I9 | as I4 | 2ed8846 |
+| I10 | as I4 | 0676a2e with the sizes of 7d92eaf |
+| I11 | `make power-breakdown` | 7d92eaf |
 | H3-1 | `signoff sim signoff/bailrail.toml active --corner tt` | 6a56dfd |
 | H3-2 | `make power-breakdown` | ddde22b, before the edge window |
 | H3-11 | `make power-breakdown` | ddde22b |
