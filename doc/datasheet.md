@@ -229,6 +229,37 @@ results table with the run that signed them off. Power is V times I at each supp
 settled transient. The controller's own power is counted in idle and retention power and left out of
 active power.
 
+One write and the read that follows, at tt, 1.2 V and 27 C, cost the following by rail and by block
+(run I11, `make power-breakdown` at commit 7d92eaf, schematic periphery on the extracted array). The
+method and the earlier designs are in doc/power.md.
+
+| Block | Rail | Write (uW) | Read (uW) |
+|---|---|---:|---:|
+| Precharge, equaliser and keeper (bitlines and RBL) | VDDA | 82.4 | 27.2 |
+| Cells | VDDA | 8.4 | -0.5 |
+| PRE_N driver | VDDA | 10.1 | 9.7 |
+| WDEN driver | VDDA | 12.7 | 0.0 |
+| Row decoder, detector and wordline drivers | VDDP | 25.5 | 29.4 |
+| Sense amplifiers (16) | VDDP | 5.3 | 66.1 |
+| Replica amplifier | VDDP | 0.1 | 4.3 |
+| SAE and SAER drivers and loads | VDDP | 0.0 | 17.4 |
+| Q stages | VDD | 0.0 | 13.5 |
+| Headers' own drivers | VDD | 0.3 | -5.2 |
+| Macro, controller left out | VDD, VRET | 144.8 | 162.0 |
+| Controller | VDDL | 91.6 | 131.5 |
+
+| Rail | Write (uA) | Read (uA) |
+|---|---:|---:|
+| VDD | 120.7 | 135.0 |
+| VDDA (from HA) | 94.7 | 30.4 |
+| VDDP (from HP) | 25.8 | 97.7 |
+| VDDL | 76.4 | 109.5 |
+| VDDC (from HC) | 62.5 | 101.9 |
+
+The write drivers draw nothing from a supply. They return 60.0 uA to VSS in the write, the driven
+bitlines' full swing, which the precharge restores afterwards. A negative figure is charge that a
+block's decoupling gave back over that one cycle.
+
 ## DRV error budget
 
 A cell keeps its data only while its rail stays above its data-retention voltage (DRV). Near the DRV
