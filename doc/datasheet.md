@@ -360,6 +360,10 @@ strikes needs more margin or error correction.
 | P1 | `signoff sim signoff/bailrail.toml power_up -j 3` | a5561e4 | power-up in both orders, schematic periphery and extracted cells |
 | B1 | `signoff sim signoff/bailrail.toml ctrl_bench --corner tt -j 1` and the same for `ctrl_reset` | 3613cae | reset state, logic |
 | F1 | `signoff sim signoff/bailrail.toml ctrl_flow --corner tt -j 1` | 3613cae | input timing of the controller, logic |
+| H2-3 | `signoff sim benches/records.toml sense_offset --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2` (40 samples each) | fb720e4 | sense amplifier offset, schematic |
+| H2-4 | `signoff sim benches/records.toml sense_kickback --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2` | e9bfdc9 | kickback on the extracted column, schematic amplifier |
+| H2-5 | `signoff sim benches/records.toml sense_noise --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2` | 9d26052 | noise estimate from .noise, schematic |
+| I11 | `make power-breakdown` | 7d92eaf | power by rail and block, schematic periphery on the extracted array |
 
 The circuit, the layout and the benches are the same in 726c079 and de6608c. Run S1 predates the
 resized cell, the split controller and the extracted array, so its figure of Q before the first read
