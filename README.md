@@ -173,13 +173,16 @@ sink, and the DRV error budget.
 All inputs go through latches that are open while CLK is low. Every bench changes its inputs 0.3 ns
 after a rising edge, which is the hold time we give (the latches close about 0.23 ns after the edge at
 ss_cold), and presents them 9.7 ns before the next one. A cycle is taken at a rising edge where CE
-and READY are both high. At that edge precharge stops and the addressed wordline opens for the high
-phase. On a write, WDEN pulls one bitline of each column low at the same time. At the falling edge the
-wordline closes, and on a read the 16 StrongARM amplifiers fire (SAE) together with a replica
-amplifier (SAER), whose strobe carries the same load. Once the replica's output (DONE) has turned and
-the replica wordline has fallen, both strobes end and precharge restarts. The input latches reopen
-only once WDEN and the replica wordline are down. Q holds its value until the next read, so a write
-leaves it alone. Each Q drives 10 fF in the benches.
+and READY are both high. At that edge precharge stops and the addressed wordline opens. On a write
+it stays open for the high phase while WDEN pulls one bitline of each column low, and the precharge
+cell's keeper holds the other one up. On a read the replica wordline (WLR) opens five replica cells on
+the replica bitline (RBL) at the same time, and when RBL falls through the detector in the row
+decoder every read wordline closes, so each pair keeps a limited split and floats. At the falling edge
+the 16 StrongARM amplifiers fire (SAE) together with a replica amplifier (SAER), whose strobe carries
+the same load. Once the replica's output (DONE) has turned and the replica wordline has fallen, both
+strobes end and precharge restarts. A write fires neither strobe, and its precharge returns once the
+row is down. The input latches reopen only once WDEN and the replica wordline are down. Q holds its
+value until the next read, so a write leaves it alone. Each Q drives 10 fF in the benches.
 
 An edge that takes SLEEP high enters retention at once: READY falls, CLAMP holds every wordline low,
 ISO drives Q low, PON turns HP and HC off and RET starts the handover from HA to HR. The controller's

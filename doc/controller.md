@@ -14,10 +14,12 @@ does, for the logic benches and the OpenROAD flow.
 
 The inputs pass through latches that are open while CLK is low and both WLR and WDEN are low. A
 cycle is taken at a rising edge where the latched CE and READY are high and AWAKE was high at the
-falling edge before (`awake_fall`, a flop on the falling edge that AWAKE resets). WLEN, and WDEN on a write, follow CLK through the high phase. At the falling edge SAER fires the
-replica amplifier on every cycle and SAE fires the data amplifiers on reads. PRE_N stays high after
-the falling edge until DONE has followed the new RTOG and WLR has fallen, and precharge then runs to
-the next rising edge.
+falling edge before (`awake_fall`, a flop on the falling edge that AWAKE resets). WLEN, and WDEN on a write, follow CLK through the high phase. At the falling edge of a read SAE fires the
+data amplifiers and SAER the replica amplifier, and PRE_N stays high until DONE has followed the new
+RTOG and WLR has fallen. A write fires neither strobe and leaves RTOG alone, so its PRE_N falls as
+soon as WLR has fallen. Precharge then runs to the next rising edge. Both strobe enables also take
+AWAKE, because a reset pulls DONE low through ISO before the flops clear, and a strobe could
+otherwise pulse into the precharge.
 
 ## Sleep and wake
 
@@ -155,17 +157,20 @@ design of the flow that break falls on WDEN_RAW's gate (from WLEN_RAW), so there
 has no check and the WDEN input of the latch enables is timed as an enable. On the netlists of
 `make ctrl` it falls on the WDEN input of the gated latch enable and on READY into the cycle term.
 
-### Run H3-1
+### Runs H3-1 and I12
 
 Run H3-1 is `signoff sim signoff/bailrail.toml ctrl_flow --corner tt -j 1` at commit 8869af7, which
-takes about 45 s of wall time. Tagged: logic.
+takes about 45 s of wall time. Run I12 is the same flow, with ctrl_bench, ctrl_reset and ctrl_sta, at
+commit d8c833f, where a write stopped firing the strobes and both strobe enables took AWAKE. Tagged:
+logic.
 
-| Figure | Slow | Fast |
-|---|---|---|
-| Setup slack (ns) | 0.878 | 1.538 |
-| Hold slack (ns) | 0.156 | 0.126 |
+| Figure | Slow, H3-1 | Fast, H3-1 | Slow, I12 | Fast, I12 |
+|---|---|---|---|---|
+| Setup slack (ns) | 0.878 | 1.538 | 0.942 | 1.557 |
+| Hold slack (ns) | 0.156 | 0.126 | 0.117 | 0.136 |
 
-The detailed router ended with 0 violations (`route_violations = 0`). The flow added 74 port
+The detailed router ended with 0 violations (`route_violations = 0`) in both runs. The rest of this
+paragraph is from H3-1, whose reports were read in full, and I12's were not. The flow added 74 port
 buffers and 67 hold buffers (64 after the tree, 3 after global routing). A second run at the same
 commit gave the same figures. The worst setup path runs from DONE to PRE_N, and the worst hold paths
 end at the CE latch (slow) and at the SAE gate's enable (fast). The macro's own netlist has no tree
@@ -186,15 +191,15 @@ with the timer's worst slack to 0.15 ps, and the bench then prints `sim_setup_sl
 the other three. Its rows (`ctrl_sim_setup_slow` and the rest) require at least 0 ns.
 
 Run H3-2 is `signoff sim signoff/bailrail.toml ctrl_sta` at commit 8869af7, under a second of wall
-time. Tagged: logic.
+time, and run I12 the same at d8c833f. Tagged: logic.
 
-| Figure | Slow | Fast |
-|---|---|---|
-| Setup slack (ns) | 1.161 | 1.655 |
-| Hold slack (ns) | 0.199 | 0.086 |
+| Figure | Slow, H3-2 | Fast, H3-2 | Slow, I12 | Fast, I12 |
+|---|---|---|---|---|
+| Setup slack (ns) | 1.161 | 1.655 | 1.196 | 1.663 |
+| Hold slack (ns) | 0.199 | 0.086 | 0.201 | 0.087 |
 
-The worst setup path again runs from DONE to PRE_N. The worst hold path is `awake_fall` into the
-WLEN_RAW gate, against the falling edge that launches it.
+In H3-2 the worst setup path again runs from DONE to PRE_N, and the worst hold path is `awake_fall`
+into the WLEN_RAW gate, against the falling edge that launches it. The paths of I12 were not read.
 
 ## Results
 
