@@ -66,7 +66,7 @@ proc periphery {} {
     lappend lines "* replica bitline, precharged with the columns against VDDA"
     lappend lines "XPRER RBL VDDA PRE_N VDDA precharge"
     lappend lines ""
-    lappend lines "* replica amplifier, fired every cycle, raises DONE"
+    lappend lines "* replica amplifier, fired on every read, raises DONE"
     lappend lines "XSAR RTOG RTOGN SAER ISO DONE VDDP VDD VSS senseamp"
     lappend lines ""
     lappend lines "* column control lines, estimated from the cell pitch (SAER copies SAE)"
