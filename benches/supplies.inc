@@ -1,8 +1,11 @@
 * macro supplies and loads, shared by the macro benches
 
 * 1.2 V rail behind 2 ohm, shared by VDD and VDDL through an ammeter each
+* The 1 nF is the board's decoupling at the pins, outside the ammeters. Without it the headers'
+* inrush on a wake stopped ngspice on a timestep too small at this node.
 VSUP sup_src 0 {vsup}
 RSUP sup_src sup 2
+CSUP sup 0 1n
 VIDD sup VDD 0
 VIDDL sup VDDL 0
 

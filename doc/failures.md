@@ -494,3 +494,18 @@ Cause: not found beyond the tolerance. Both runs went through at the default whe
 Fix: every macro program now runs at ngspice's default trtol, and the stimulus no longer switches it.
 The active bench then gave 156.7 uW at tt (run I9).
 Run: `signoff sim signoff/bailrail.toml active --corner tt` and `pattern_full --corner tt` at 2ed8846.
+
+## Wake stops on the supply node in run C14
+
+Symptom: in run C14 (.ci/run of commit cca92ea) the wake bench at ss_cold, -20 C stopped at 45.9 ns
+and pattern_crit at tt with the inverse pattern at 3283 ns, both on a wake and both with "Timestep too
+small ... trouble with node sup", at ngspice's default trtol. The wake run stopped at the same point
+again on its own (run I13).
+Cause: not found. The stop moves with any change to what the wake's inrush charges: with a 0.15 um
+keeper it came at 46.2 ns, with a weak precharge on the amplifier's dl and dr at 45.9 ns, and a
+0.30 um precharge there let the run through but broke the operating point of the offset bench.
+Fix: the benches' 1.2 V source gets 1 nF of board decoupling at the pins, outside the ammeters. The
+wake run at ss_cold, -20 C then went through, with and without the weak precharge (run I13). The
+amplifier stays as sized in doc/sense_margin.md. C14 was stopped there.
+Run: `signoff sim signoff/bailrail.toml wake --corner ss_cold --at temp=-20` at 4f9a4bf and variants
+(run I13).
