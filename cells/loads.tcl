@@ -38,8 +38,9 @@ proc loads::farads {text} {
 
 # The dummy ring, as {name bitline bitline_bar wordline subcircuit}. The dummy rows sit on the real
 # bitlines, the right dummy column on a pair held at VDDA. The left column is the replica column: its
-# bitline is RBL and its bar is held at VDDA, and the replica cells at its bottom (rows 0 and up)
-# open on WLR. Row -1 is tagged B.
+# bitline is RBL and its bar is held at VDDA. Every cell of it holds 0 on RBL's side, since a dummy
+# there could power up balanced, and the replica cells at its bottom (rows 0 and up) open on WLR.
+# Row -1 is tagged B.
 proc loads::ring_cells {} {
     variable replica_cells
     set cells {}
@@ -48,11 +49,8 @@ proc loads::ring_cells {} {
     }
     for {set r -1} {$r <= 16} {incr r} {
         set tag [expr {$r < 0 ? "B" : $r}]
-        if {$r >= 0 && $r < $replica_cells} {
-            lappend cells [list DL_$tag RBL VDDA WLR bitcell_replica]
-        } else {
-            lappend cells [list DL_$tag RBL VDDA VSS bitcell]
-        }
+        set wordline [expr {$r >= 0 && $r < $replica_cells ? "WLR" : "VSS"}]
+        lappend cells [list DL_$tag RBL VDDA $wordline bitcell_replica]
         lappend cells [list DR_$tag VDDA VDDA VSS bitcell]
     }
     return $cells

@@ -184,9 +184,10 @@ if {[catch {
         }
     }
 
-    # replica cells: the pull-up drain on QB strapped up to the VDDA rail, so Q holds 0
+    # every cell of the replica column: the pull-up drain on QB strapped up to the VDDA rail, so Q
+    # holds 0
     set x_tie [expr {$width - [dict get $plan qu_x]}]
-    for {set row 1} {$row <= $replica_rows} {incr row} {
+    for {set row 0} {$row < $span} {incr row} {
         cell_rect m1 0 $row [expr {$x_tie - 0.15}] [dict get $plan y_p] [expr {$x_tie + 0.15}] $height
     }
 

@@ -38,8 +38,8 @@ simulates the whole circuit at transistor level in ngspice.
 
 ## Results
 
-Each figure is the worst over the corners and conditions of its row, from run **C12**, `.ci/run` of
-commit 89d3c3f in a fresh clone with an empty HOME. The bitcell and the array are simulated from their
+Each figure is the worst over the corners and conditions of its row, from run **C15**, `.ci/run` of
+commit ec424c2 in a fresh clone with an empty HOME. The bitcell and the array are simulated from their
 extracted layout (the critical row and column from a section of the extracted array that the build
 writes), and the periphery and controller from their SPICE and synthesised netlists. Tags:
 **extracted** is a bench on the extracted cell alone, **schematic** a macro bench (extracted array
@@ -48,21 +48,21 @@ and cells, schematic periphery, which signoff calls schematic), **model** the re
 
 | Row | Limit | Worst figure | Where | Tag | Status |
 |---|---|---|---|---|---|
-| Read access, clock to last Q bit | at most 8 ns | 6.82 ns | ss_cold, 1.08 V, 85 C | schematic | met |
+| Read access, clock to last Q bit | at most 8 ns | 6.69 ns | ss_cold, 1.08 V, 85 C | schematic | met |
 | Hold SNM at 0.52 V, mean - 3 sigma of 40 | at least 50 mV | 142.6 mV | fs_hot | extracted | met |
 | Read SNM at 1.08 V, mean - 3 sigma of 40 | at least 60 mV | 152.6 mV | fs_hot | extracted | met |
 | Write margin at 1.08 V, mean - 3 sigma of 40 | at least 100 mV | 124.2 mV | sf_cold | extracted | met |
-| Retention over idle power, 0.55 V, 27 and 85 C | at most 35 % | 20.7 % | fs_hot, 85 C | schematic | met |
-| Wake to first correct read | at most 50 ns | 35.53 ns | ss_cold, -20 C | schematic | met |
+| Retention over idle power, 0.55 V, 27 and 85 C | at most 35 % | 21.1 % | fs_hot, 85 C | schematic | met |
+| Wake to first correct read | at most 50 ns | 35.33 ns | ss_cold, 85 C | schematic | met |
 | Bits wrong after the wake | 0 | 0 of 31 | ss_cold, -20 and 85 C | schematic | met |
-| Active power, checkerboard write and read | at most 200 uW | 190.0 uW | tt, 1.2 V, 27 C | schematic | met |
-| Model leakage against the transistors (VRET current in retention) | within 25 % | 2.13 % | ss_cold | model | met |
+| Active power, checkerboard write and read | at most 200 uW | 152.0 uW (controller 106.2 uW, left out) | tt, 1.2 V, 27 C | schematic | met |
+| Model leakage against the transistors (VRET current in retention) | within 25 % | 7.96 % | ss_cold | model | met |
 | Full array, bits wrong (256 checked) | 0 | 0 of 256 in each pattern | tt, both patterns | schematic | met |
 | Critical row and column, bits wrong (31 checked) | 0 | 0 | all five corners, both patterns | schematic | met |
 | Controller bench, failed checks | 0 | 0 | | logic | met |
 | Controller reset test, unknown outputs | 0 | 0 | | logic | met |
 | Controller flow, routing violations | 0 | 0 | | logic | met |
-| Controller setup and hold slack, 5 % derate | at least 0 ns | 0.878 and 0.156 ns slow, 1.538 and 0.126 ns fast | | logic | met |
+| Controller setup and hold slack, 5 % derate | at least 0 ns | 0.942 and 0.117 ns slow, 1.557 and 0.136 ns fast | | logic | met |
 | Worst DRV of 40 at 85 C (stretch) | at most 300 mV | 116.3 mV | tt, 85 C | extracted | met |
 | Hold SNM at 0.45 V (stretch) | at least 30 mV | 111.6 mV | fs_hot | extracted | met |
 
@@ -70,15 +70,20 @@ Rows of our own, run with the specification's in the same sign-off:
 
 | Row | Limit | Worst figure | Where | Tag |
 |---|---|---|---|---|
+| Smallest split at SAE on column 15 over the reads of row 15 | at least 241 mV | 334.9 mV | sf_cold, pat 0 (largest 421.0 mV, tt) | schematic |
+| Widest read wordline (WL15 at half rail) | at most 4 ns | 0.456 ns | ss_cold (smallest 0.175 ns, ff_hot) | schematic |
+| Row 15 read at the ordinary clock and after 1 us of clock high, column 15 leaking most: bits wrong | 0 | 0 at ff_hot; no value at fs_hot (below) | ff_hot and fs_hot | schematic |
+| Split at SAE on that ordinary read | at least 241 mV | 429.1 mV | ff_hot (no value at fs_hot, below) | schematic |
+| Split at SAE after 1 us of clock high | at least 121 mV | 321.3 mV | ff_hot (fs_hot gave no value, below) | schematic |
 | Row 15 written after a read, both ways, 5 mismatch samples: bits wrong | 0 | 0 | sf_cold | schematic |
-| Power-up: nodes out of the reset state, both supply orders, 5 samples | 0 | 0 | ff_hot | schematic |
-| Power-up: charge returned into VRET | at most 2 pC | 0.016 pC | ff_hot, VDD first | schematic |
-| Power-up: forward current into HR's well | at most 1 uA | 42.4 nA | ff_hot, VRET first | schematic |
-| Power-up: settled current sunk by a pin, VDD first | at most 1 uA | 15.5 pA | ff_hot | schematic |
-| Simulated controller netlists, setup and hold slack, 5 % derate, ideal clock | at least 0 ns | 1.161 and 0.199 ns slow, 1.655 and 0.086 ns fast | | logic |
-| Bitline capacitance of the extracted array (signoff/array.toml) | at most 20 fF | 18.47 fF | ss_cold | extracted |
+| Power-up: nodes out of the reset state, both supply orders, 5 samples | 0 | 2, missed in 2 of 10 samples (below) | ff_hot, VDD first | schematic |
+| Power-up: charge returned into VRET | at most 2 pC | 0.019 pC | ff_hot | schematic |
+| Power-up: forward current into HR's well | at most 1 uA | 42.4 nA | ff_hot | schematic |
+| Power-up: settled current sunk by a pin, VDD first | at most 1 uA | 15.4 pA | ff_hot | schematic |
+| Simulated controller netlists, setup and hold slack, 5 % derate, ideal clock | at least 0 ns | 1.196 and 0.201 ns slow, 1.663 and 0.087 ns fast | | logic |
+| Bitline capacitance of the extracted array (signoff/array.toml) | at most 20 fF | 18.48 fF | ss_cold | extracted |
 
-The planted faults are each caught in C12. `signoff/bailrail.toml` holds two circuit faults, one
+The planted faults are each caught in C15. `signoff/bailrail.toml` holds two circuit faults, one
 layout fault and one logic fault, and `signoff/array.toml` one more layout fault:
 
 | Fault | Kind | Slip | Caught by |
@@ -89,37 +94,48 @@ layout fault and one logic fault, and `signoff/array.toml` one more layout fault
 | latch_open_under_wordline | logic (controller) | input latches open under a still open row | controller bench |
 | wordline_into_dummy | layout (array script) | a wordline drawn on across the dummy column | LVS |
 
-Both configurations end in SIGNOFF PASS in C12. `signoff/pending` still lists what lies outside
-signoff's checks and is open: the misses that `make crossings` found outside CI (doc/crossings.md),
-the routed controller's unchecked WDEN_RAW gate (doc/controller.md) and the CI time budget (below).
+In C15 the array's configuration ends in SIGNOFF PASS and the macro's in SIGNOFF FAIL, on two rows
+of our own. In power_up_state, 2 of the 10 samples (VDD first) left a cell of the replica column
+balanced at mid-rail, drawing 0.58 uA through HR, so VDDA sat 18 mV off VRET against the 10 mV
+allowed. The clock_high run at fs_hot stopped on a timestep too small at 56 ns, so its three rows
+there gave no value. Every row of the specification was met. After C15 every cell of the replica
+column was tied like the replica cells, which ended that case and let clock_high run through at both
+corners (run I14), but a data cell (x15_13) still powers up balanced in one mismatch sample in both
+orders, and no .ci/run of the commit after C15 finished in this session (doc/failures.md).
+`signoff/pending` lists what lies outside signoff's checks and is open: the misses that `make
+crossings` found outside CI (doc/crossings.md), the routed controller's unchecked WDEN_RAW gate
+(doc/controller.md), the active power aim of 120 uW and the CI time budget (below).
 
 ![Full array at tt: writes, the sleep edge with VDDA falling to VRET, and the wake with every row read back](doc/plots/pattern_full.png)
 
-The plot is the full array at tt with the checkerboard (run C12, pattern_full, pat = 0), drawn by
+The plot is the full array at tt with the checkerboard (run C15, pattern_full, pat = 0), drawn by
 `benches/plot_waves.py`. Q0 to Q3 are offset by 1.4 V each. The drawn array is below, at the corner
 of the dummy ring (doc/array_layout.md).
 
 ![Corner of the drawn array: dummy ring, memory cells, wordlines on Metal3 and bitlines on Metal2](doc/plots/array_layout.png)
 
-Other figures of run C12, at their worst corner:
+Other figures of run C15, at their worst corner:
 
 | Figure | Value | Where | Tag |
 |---|---|---|---|
-| Retention over idle power, lowest | 3.85 % | ss_cold, 27 C | schematic |
+| Retention over idle power, lowest | 2.85 % | ss_cold, 27 C | schematic |
 | VDDL current in retention (always-on controller and HC) | 112 nA | ff_hot, 85 C | schematic |
 | HA, HP, HC and Q-stage current from VDD and VDDL in retention | 9.6, 4.0, 4.0 and 10.1 nA | ff_hot, 85 C | schematic |
-| Current into VRET in retention (signed) | +764 nA | ff_hot, 85 C | schematic |
+| Current into VRET in retention (signed) | +762 nA | ff_hot, 85 C | schematic |
 | Current into VRET while awake (signed, the pin sinks) | -0.54 nA | ff_hot, 85 C | schematic |
-| Charge returned into VRET on entry | 2.49 pC | ss_cold, 27 C | schematic |
+| Charge returned into VRET on entry | 2.57 pC | ss_cold, 27 C | schematic |
 | VRET peak on entry | 553.3 mV | ff_hot, 27 C | schematic |
-| VDDP and VDDC drift over the last decade of the 20 ms hold | under 0.005 uV | every corner | schematic |
-| VDDA above VDD, peak over the whole run | 36.3 mV (critical section), 22.8 mV (full array), 26.2 mV (retention) | ff_hot; tt; ff_hot, 85 C | schematic |
-| Precharge margin, column 15 resolved to PRE_N falling | 1.22 ns (access), 0.53 ns (pattern_crit) | ss_cold; ff_hot | schematic |
-| Q hold after the sleep edge, first bit to fall | 0.37 ns (ff_hot) to 0.82 ns (ss_cold) | pattern_crit, every corner | schematic |
-| Controller power in the active bench (left out of active power) | 110.0 uW | tt, 1.2 V, 27 C | schematic |
+| VDDP and VDDC drift over the last decade of the 20 ms hold | under 0.003 uV | every corner | schematic |
+| VDDA above VDD, peak over the whole run | 37.3 mV (critical section), 23.8 mV (full array), 27.3 mV (retention) | ff_hot; tt; ff_hot, 85 C | schematic |
+| Precharge margin, column 15 resolved to PRE_N falling | 1.17 ns (access), 0.50 ns (pattern_crit) | ss_cold; ff_hot | schematic |
+| Q hold after the sleep edge, first bit to fall | 0.38 ns (ff_hot) to 0.85 ns (ss_cold) | pattern_crit, every corner | schematic |
+| Split at SAE on column 15 in the access bench | 365.8 to 377.6 mV | ss_cold, 85 and -20 C | schematic |
+| Lowest level of a write's undriven bitline, column 15 | 806.7 mV (macro_write), 820.7 mV (access) | sf_cold, 5 samples; ss_cold, -20 C | schematic |
+| Split at SAE after 1 us of clock high, and its loss over that time | 321.3 mV, 98.9 mV | ff_hot, 85 C | schematic |
+| Controller power in the active bench (left out of active power) | 106.2 uW | tt, 1.2 V, 27 C | schematic |
 | VDDA at the edge after the wake request | 100.0 % of VDD | ss_cold, -20 C | schematic |
 | DRV of a 4 kB instance at its 32768-bit quantile, sigma at its 95 % bound | 216.4 mV, 283.6 mV below 0.50 V | fs_hot | model |
-| Model's access time (half period and the strobe to Q of a block run) | 6.42 ns | ss_cold, 1.08 V | model |
+| Model's access time (half period and the strobe to Q of a block run) | 6.37 ns | ss_cold, 1.08 V | model |
 
 ## Using it
 
@@ -189,8 +205,8 @@ ISO drives Q low, PON turns HP and HC off and RET starts the handover from HA to
 gated part (bailrail_ctrl, on VDDC) then loses its rail, and the always-on part (bailrail_wake, on
 VDDL) holds WLEN, WDEN and PRE_N at 0. VDDP and VDDC are pulled to VSS. The header drivers make the
 handover a self-timed break-before-make from the single level RET, so the clock may stop right after
-the sleep edge. Q starts to fall 0.37 ns (ff_hot) to 0.82 ns (ss_cold) after a sleep edge
-(pattern_crit in run C12, schematic), which is its hold time there. The hold after a reset edge is not
+the sleep edge. Q starts to fall 0.38 ns (ff_hot) to 0.85 ns (ss_cold) after a sleep edge
+(pattern_crit in run C15, schematic), which is its hold time there. The hold after a reset edge is not
 measured. An edge that takes SLEEP low turns HR off and HA,
 HP and HC on. The next edge releases CLAMP and ISO and raises READY, and the edge after that takes
 the first cycle. Q must be treated as undefined between the release and the first read (the
@@ -232,22 +248,16 @@ rows in the table above).
 
 ## Wall time
 
-`doc/walltime.md` tabulates the wall time of every bench and corner of run C12, written by
-`doc/walltime.tcl`. The whole CI run took 49 minutes on 8 cores, of which 46 minutes were `signoff
-run` on the macro (42 minutes of benches and 4 of planted faults) and 18 s on the array. The
-simulations sum to 286 minutes of one core. That is over the aim of 30 minutes and 150 core-minutes,
-and over the 40 minutes that we hold CI to. Note that the host's speed varies between runs. Run C11,
-of the same benches but for the wake bench's tolerance and one fault, simulated 223 core-minutes and
-ran every bench that is common to both in about a fifth less time than C12.
+`doc/walltime.md` tabulates the wall time of every bench and corner of run C15, written by
+`doc/walltime.tcl`. The whole CI run took 46.5 minutes on 8 cores, of which 43.4 minutes were
+`signoff run` on the macro (40 minutes of benches and 3.5 of planted faults) and 15 s on the array.
+The simulations sum to 276 minutes of one core. That is over the aim of 30 minutes and 150
+core-minutes, and over the 45 minutes that we hold CI to.
 
-The ten critical pattern runs (15 to 19 minutes each, 166 minutes together) take most of the core
-time. They grew by 25 to 30 % (runs H1-2 against H1-5, C9 against C11) when the critical row and column
-moved onto the section of the extracted array, whose 586 lumped access devices the old typed loads
-did not have, and they still
-run at ngspice's default truncation tolerance, because every looser setting that we tried stopped
-one of them (doc/failures.md). The wake bench now runs at that tolerance too (7 to 9 minutes), after
-it stopped at three times it. The full-array pattern runs and the active bench take ten times that
-tolerance between the rail switches and three times it at reset and wake (about 11 and 5 minutes).
-In C12 the sign-off started its runs in the order of the rows, so the critical pattern runs started
-after the retention, wake and full-array runs and set the end of the run. The budget is listed in
-`signoff/pending` as not met.
+The ten critical pattern runs (14 to 16 minutes each, 145 minutes together) take most of the core
+time, and since the sign-off starts its runs in the order of the rows, they start after the
+retention, wake and full-array runs and set the end of the run. Every macro program now runs at
+ngspice's default truncation tolerance, because the looser settings stopped runs of the active and
+full-array benches once the replica read was in (doc/failures.md). The full-array pattern runs took
+19 to 20 minutes each and the active bench 8, against 11 and 5 minutes at the looser setting in run
+C12. The budget is listed in `signoff/pending` as not met.

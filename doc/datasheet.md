@@ -54,7 +54,7 @@ the addressed wordline opens. On a write it stays open for the high phase while 
 bitlines, and a weak keeper holds the other bitline of each pair near VDDA. On a read the replica
 wordline opens five replica cells on the replica bitline (RBL) together with the row, and when RBL
 falls through its detector's trip point every read wordline closes, a few hundred picoseconds after
-the edge. Each bitline pair then floats with a split of about 250 to 350 mV until the falling edge,
+the edge. Each bitline pair then floats with a split of about 330 to 430 mV (run C15) until the falling edge,
 where the sense amplifiers fire and Q follows. Q holds its value until the next read, so a write or
 an idle cycle leaves it alone.
 

@@ -509,3 +509,23 @@ wake run at ss_cold, -20 C then went through, with and without the weak precharg
 amplifier stays as sized in doc/sense_margin.md. C14 was stopped there.
 Run: `signoff sim signoff/bailrail.toml wake --corner ss_cold --at temp=-20` at 4f9a4bf and variants
 (run I13).
+
+## Balanced cells at power-up in run C15
+
+Symptom: in run C15 (.ci/run of commit ec424c2) power_up_state missed 2 nodes in samples 2 and 3 of
+the VDD-first order: VDDA sat 18 mV off VRET against the 10 mV allowed, with 0.89 uA drawn from VRET
+against 0.30 uA in the other samples. The clock_high run at fs_hot stopped with "Timestep too small
+... trouble with node sup" at 56 ns, so its three rows gave no value there. Every row of the
+specification was met.
+Cause: a dummy cell of the replica column (xdl_9) powered up balanced, both nodes at 0.26 V on a
+0.57 V VDDA, and stayed there, drawing crowbar current through HR (a scratch copy of the power-up deck
+that wrote every node at the end, run I14). Since this change the critical section keeps that column
+as devices, where before its cells were lumped.
+Fix: every cell of the replica column now has QB tied to VDDA like the replica cells, so it holds 0
+on RBL's side (LVS, DRC and the layout fault pass, make rules 0 violations, run I14). clock_high then
+ran through at ff_hot and fs_hot (rows met) and the model row gave 7.51 % at ss_cold. Open: power_up
+at ff_hot still misses 2 nodes in sample 4 of both orders, where data cell x15_13 powers up balanced
+(0.256 and 0.254 V) in the same way. Time points every 0.1 ns over 100 ns once both rails were up
+changed nothing. No .ci/run of the commit after C15 finished in this session.
+Run: I14, `signoff sim signoff/bailrail.toml power_up --corner ff_hot`, `clock_high --corner
+ff_hot,fs_hot` and `model --corner ss_cold` on the working tree that became the commit after ec424c2.
