@@ -21,9 +21,12 @@ def test_array_has_every_cell_and_its_ring(tmp_path):
     cells = instances(output, "bitcell")
     replicas = instances(output, "bitcell_replica")
     assert len(cells) == 18 * 18 - len(replicas)
-    # the replica cells sit at the bottom of the left dummy column, on RBL and WLR
-    assert [words[:4] for words in replicas] == [[f"XDL_{row}", "RBL", "VDDA", "WLR"] for row in range(len(replicas))]
-    assert 1 <= len(replicas) <= 16
+    # every cell of the left dummy column holds 0 on RBL, and the ones at its bottom open on WLR
+    assert [words[:3] for words in replicas] == [["XDL_B", "RBL", "VDDA"]] + [[f"XDL_{row}", "RBL", "VDDA"] for row in range(17)]
+    on_wlr = [words[0] for words in replicas if words[3] == "WLR"]
+    assert on_wlr == [f"XDL_{row}" for row in range(len(on_wlr))]
+    assert 1 <= len(on_wlr) <= 16
+    assert all(words[3] == "VSS" for words in replicas if words[0] not in on_wlr)
     real = [words for words in cells if re.fullmatch(r"X\d+_\d+", words[0])]
     assert len(real) == 256
     # every real cell sits on its own row's wordline and its own column's bitlines
