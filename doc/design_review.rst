@@ -6,7 +6,7 @@ plan at hand, by taking concrete cases through it step by step. The first pass g
 B5, the second the cases R1 to R4. The first cut was then reviewed from its runs, which gave the
 cases G1 to Q1 and changed the architecture (the controller is now split across two rails). A review
 of the claims of runs C9 and C10 gave E1 to E9. The read whose wordline a replica bitline closes is
-a change of architecture, and its review gave T1 to T3, with T4 to T7 from its own runs. Each row
+a change of architecture, and its review gave T1 to T3, with T4 to T8 from its own runs. Each row
 gives the failing case, its severity, what the design does about it, and the bench or run that covers
 it now. Figures named here come from the runs listed in the README's results table.
 
@@ -380,7 +380,7 @@ Review of the replica-timed read
 The read wordline now closes when a replica bitline (RBL) crosses its detector's trip point, so each
 pair keeps a limited split that floats until SAE. The plan of this change was reviewed by reading
 before it was built, which gave T1 to T3 (T2 belongs to the drawn periphery, which comes next). T4 to
-T7 came from the runs that built it. Run names are those of doc/failures.md and the README.
+T8 came from the runs that built it. Run names are those of doc/failures.md and the README.
 
 .. list-table::
    :header-rows: 1
@@ -456,3 +456,11 @@ T7 came from the runs that built it. Run names are those of doc/failures.md and 
      - ctrl_bench resets in every state, in the high phase and in the low phase before and after
        DONE.
 
+   * - T8
+     - medium
+     - Power-up at ff_hot with VDD first. The critical section now keeps the replica column as
+       devices, and one of its dummy cells powered up balanced at mid-rail and stayed there, drawing
+       0.58 uA through HR (run C15, 2 of 10 samples).
+     - Every cell of the replica column holds 0 on RBL's side, tied as the replica cells are.
+     - Open. power_up_state still misses in one sample, where data cell x15_13 powers up balanced
+       in the same way (run I14, doc/failures.md).
