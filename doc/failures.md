@@ -526,6 +526,6 @@ on RBL's side (LVS, DRC and the layout fault pass, make rules 0 violations, run 
 ran through at ff_hot and fs_hot (rows met) and the model row gave 7.51 % at ss_cold. Open: power_up
 at ff_hot still misses 2 nodes in sample 4 of both orders, where data cell x15_13 powers up balanced
 (0.256 and 0.254 V) in the same way. Time points every 0.1 ns over 100 ns once both rails were up
-changed nothing. No .ci/run of the commit after C15 finished in this session.
+changed nothing, and with a 1 ns maximum step no run finished within the bench's 10 minutes. No .ci/run of the commit after C15 finished in this session.
 Run: I14, `signoff sim signoff/bailrail.toml power_up --corner ff_hot`, `clock_high --corner
 ff_hot,fs_hot` and `model --corner ss_cold` on the working tree that became the commit after ec424c2.
