@@ -19,7 +19,25 @@ VIDD sup VDD 0
 VIDDL sup VDDL 0
 
 * retention rail behind 50 ohm, 100 pF on chip
-VRETSRC vret_src 0 PWL(0 0 {t_vret} 0 {t_vret+ramp_vret} {vret})
+* The array's cells sit on VDDA, which follows VRET through HR in reset, so they pick their state
+* on this ramp. It is drawn as 50 straight pieces, 100 ns each, so that ngspice takes short steps
+* after each corner. On one straight piece the steps grew to the 100 ns maximum, and the implicit
+* integrator held a cell that its mismatch left near balance on the unstable midpoint, drawing
+* crowbar current through HR (doc/power_up.md).
+VRETSRC vret_src 0 PWL(
++ 0 0 {t_vret} 0 {t_vret+1*ramp_vret/50} {1*vret/50} {t_vret+2*ramp_vret/50} {2*vret/50}
++ {t_vret+3*ramp_vret/50} {3*vret/50} {t_vret+4*ramp_vret/50} {4*vret/50} {t_vret+5*ramp_vret/50} {5*vret/50} {t_vret+6*ramp_vret/50} {6*vret/50}
++ {t_vret+7*ramp_vret/50} {7*vret/50} {t_vret+8*ramp_vret/50} {8*vret/50} {t_vret+9*ramp_vret/50} {9*vret/50} {t_vret+10*ramp_vret/50} {10*vret/50}
++ {t_vret+11*ramp_vret/50} {11*vret/50} {t_vret+12*ramp_vret/50} {12*vret/50} {t_vret+13*ramp_vret/50} {13*vret/50} {t_vret+14*ramp_vret/50} {14*vret/50}
++ {t_vret+15*ramp_vret/50} {15*vret/50} {t_vret+16*ramp_vret/50} {16*vret/50} {t_vret+17*ramp_vret/50} {17*vret/50} {t_vret+18*ramp_vret/50} {18*vret/50}
++ {t_vret+19*ramp_vret/50} {19*vret/50} {t_vret+20*ramp_vret/50} {20*vret/50} {t_vret+21*ramp_vret/50} {21*vret/50} {t_vret+22*ramp_vret/50} {22*vret/50}
++ {t_vret+23*ramp_vret/50} {23*vret/50} {t_vret+24*ramp_vret/50} {24*vret/50} {t_vret+25*ramp_vret/50} {25*vret/50} {t_vret+26*ramp_vret/50} {26*vret/50}
++ {t_vret+27*ramp_vret/50} {27*vret/50} {t_vret+28*ramp_vret/50} {28*vret/50} {t_vret+29*ramp_vret/50} {29*vret/50} {t_vret+30*ramp_vret/50} {30*vret/50}
++ {t_vret+31*ramp_vret/50} {31*vret/50} {t_vret+32*ramp_vret/50} {32*vret/50} {t_vret+33*ramp_vret/50} {33*vret/50} {t_vret+34*ramp_vret/50} {34*vret/50}
++ {t_vret+35*ramp_vret/50} {35*vret/50} {t_vret+36*ramp_vret/50} {36*vret/50} {t_vret+37*ramp_vret/50} {37*vret/50} {t_vret+38*ramp_vret/50} {38*vret/50}
++ {t_vret+39*ramp_vret/50} {39*vret/50} {t_vret+40*ramp_vret/50} {40*vret/50} {t_vret+41*ramp_vret/50} {41*vret/50} {t_vret+42*ramp_vret/50} {42*vret/50}
++ {t_vret+43*ramp_vret/50} {43*vret/50} {t_vret+44*ramp_vret/50} {44*vret/50} {t_vret+45*ramp_vret/50} {45*vret/50} {t_vret+46*ramp_vret/50} {46*vret/50}
++ {t_vret+47*ramp_vret/50} {47*vret/50} {t_vret+48*ramp_vret/50} {48*vret/50} {t_vret+49*ramp_vret/50} {49*vret/50} {t_vret+50*ramp_vret/50} {50*vret/50})
 VIRET vret_src vret_amp 0
 RRET vret_amp VRET 50
 CRET VRET 0 100p

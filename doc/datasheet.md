@@ -167,15 +167,15 @@ At power-down VRET is removed before VDD.
 
 The power-up bench (`benches/power_up.sp`, rows power_up_state, power_up_vret_charge, power_up_well
 and power_up_sink) simulates both supply orders at ff_hot on the critical netlist, with five mismatch
-samples each, and RST_N released at 34 us with the clock stopped. Run P1 (schematic periphery,
-extracted cells) gives:
+samples each, and RST_N released at 34 us with the clock stopped. Run I15 (schematic periphery,
+extracted critical section) gives:
 
 | Figure | VRET first | VDD first (the order above) |
 |---|---|---|
 | Nodes out of the reset state | 0 | 0 |
-| Charge returned into VRET | 0 | 0.032 pC |
+| Charge returned into VRET | 0 | 0.015 pC |
 | Peak forward current into HR's well | 42.4 nA | 0 |
-| Largest settled current sunk by a pin | about 28 uA (VDD, fed from VRET) | 16 pA |
+| Largest settled current sunk by a pin | about 28 uA (VDD, fed from VRET) | 15 pA |
 
 With VRET first, about 28 uA flows from VRET through HR and HA into the unpowered VDD until VDD
 passes about 0.45 V (power-up notes, doc/power_up.md). That is why the order above puts VDD first.
@@ -358,6 +358,7 @@ strikes needs more margin or error correction.
 | S1 | `signoff run signoff/bailrail.toml` | 3e108f1 | Q before the first read, schematic |
 | C12 | `.ci/run` in a fresh clone | 89d3c3f | Q hold after the sleep edge, schematic |
 | P1 | `signoff sim signoff/bailrail.toml power_up -j 3` | a5561e4 | power-up in both orders, schematic periphery and extracted cells |
+| I15 | `signoff sim signoff/bailrail.toml power_up --corner ff_hot --samples 5 --at order=0,1` | the commit after 98df9f9 | power-up in both orders, schematic periphery on the extracted critical section |
 | B1 | `signoff sim signoff/bailrail.toml ctrl_bench --corner tt -j 1` and the same for `ctrl_reset` | 3613cae | reset state, logic |
 | F1 | `signoff sim signoff/bailrail.toml ctrl_flow --corner tt -j 1` | 3613cae | input timing of the controller, logic |
 | H2-3 | `signoff sim benches/records.toml sense_offset --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2` (40 samples each) | fb720e4 | sense amplifier offset, schematic |

@@ -526,6 +526,26 @@ on RBL's side (LVS, DRC and the layout fault pass, make rules 0 violations, run 
 ran through at ff_hot and fs_hot (rows met) and the model row gave 7.51 % at ss_cold. Open: power_up
 at ff_hot still misses 2 nodes in sample 4 of both orders, where data cell x15_13 powers up balanced
 (0.256 and 0.254 V) in the same way. Time points every 0.1 ns over 100 ns once both rails were up
-changed nothing, and with a 1 ns maximum step no run finished within the bench's 10 minutes. No .ci/run of the commit after C15 finished in this session.
+changed nothing, and with a 1 ns maximum step no run finished within the bench's 10 minutes. The CI
+of commit 98df9f9 failed on it (next note).
 Run: I14, `signoff sim signoff/bailrail.toml power_up --corner ff_hot`, `clock_high --corner
 ff_hot,fs_hot` and `model --corner ss_cold` on the working tree that became the commit after ec424c2.
+
+## Data cell held balanced by the integrator at power-up
+
+Symptom: the .ci/run of commit 98df9f9 ended in SIGNOFF FAIL on power_up_state alone: 2 nodes at
+ff_hot, sample 4 of the VRET-first order (VDDA 17.5 mV off VRET against 10 mV, at 34 and 36 us). The
+VDD-first order of the same sample missed in the same way in a scratch run.
+Cause: data cell x15_13 of sample 4 was already balanced, at 0.134 and 0.133 V, with VDDA at 0.286 V
+on VRET alone, and stayed at 0.256 and 0.254 V once both rails were up, drawing about 0.58 uA through
+HR. The cells pick their state on VRET's ramp. That ramp was one straight piece, so the steps grew to
+the deck's 100 ns maximum, and with steps that long the implicit integrator can hold a cell on its
+unstable midpoint. That this was the cause is shown only by the fix: nothing in the circuit changed.
+Samples 1 to 3 resolved on their own.
+Fix: the deck draws VRET's ramp as 50 straight pieces of 100 ns, and ngspice takes short steps after
+each corner. Sample 4 then powers up like the others (q 11 uV, qb 0.574 V), power_up_state gives 0 in
+all ten runs, each of which took 27 to 37 s. The circuit is unchanged.
+Run: I15, scratch copies of benches/power_up.sp that measure x15_13's nodes, with VRET's ramp in one
+piece, 50 or 250 pieces, and in 250 pieces with VDD's ramp in 500, `signoff sim` at ff_hot, samples
+1 to 4 of both orders; then `signoff sim signoff/bailrail.toml power_up --corner ff_hot --samples 5
+--at order=0,1` on the deck with 50 pieces.

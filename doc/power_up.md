@@ -37,6 +37,18 @@ Every run draws the kit's mismatch (five fixed seeds). Without it the 31 real ce
 balanced and stay there, drawing 4.3 uA through HR and leaving VDDA 140 mV below VRET. A real array
 resolves from its own mismatch within the ramp.
 
+The simulator must also be let to resolve it. The cells sit on VDDA, which follows VRET through HR
+in reset, so they pick their state on VRET's ramp. With the ramp as one straight piece the steps
+grow to the deck's 100 ns maximum, and the implicit integrator then held a cell that its mismatch
+left near balance on its unstable midpoint: data cell x15_13 of sample 4 stayed at 0.256 and 0.254 V
+and drew about 0.58 uA through HR (VDDA 17.5 mV off VRET, in both orders). The deck therefore draws
+VRET's ramp as 50 straight pieces of 100 ns, and ngspice takes short steps after each corner. Sample
+4 then resolves as the others do. Copies of the deck with 50 and with 250 pieces, run on samples 1
+to 4 of both orders, agreed to six digits on the reset state and the settled currents and to three
+on the peaks; only the charge returned into VRET in the VDD-first order differed (0.015 pC with 50
+pieces, 0.003 with 250, both far under 2 pC), since it integrates sub-nanoampere spikes that follow
+the steps (run I15).
+
 ## Rows
 
 | Row | Figure | Limit | Orders | Why |
@@ -51,22 +63,24 @@ printed, and its sink is recorded below.
 
 ## Results
 
-All figures are schematic, from `signoff sim signoff/bailrail.toml power_up` at commit 91e6b37, five
-samples in each order. Ranges give the least and greatest of the five.
+All figures are schematic periphery on the extracted critical section, from run I15:
+`signoff sim signoff/bailrail.toml power_up --corner ff_hot --samples 5 --at order=0,1` on the
+working tree that became the commit after 98df9f9, five samples in each order. Ranges give the least
+and greatest of the five.
 
 | Figure | Order 0 (VRET first) | Order 1 (VDD first) |
 |---|---|---|
-| VDD peak draw, peak sink (uA) | 0.26 to 0.32, -27.8 to -28.3 | 0.26 to 0.32, -0.21 to -0.22 |
+| VDD peak draw, peak sink (uA) | 0.26 to 0.33, -27.5 to -28.2 | 0.26 to 0.33, -0.21 to -0.22 |
 | VDDL peak draw, peak sink (uA) | 92.7 to 96.2, -42.0 to -42.6 | 92.7 to 96.2, -42.0 to -42.6 |
-| VRET peak draw, peak sink (uA) | 37.3 to 37.9, none | 12.4 to 12.5, -0.64 to -0.65 |
-| VDD settled, first supply alone (uA) | -27.8 to -28.3 | 0.032 to 0.033 |
-| VRET settled, first supply alone (uA) | 27.8 to 28.3 | -0.000016 |
-| VDD, VDDL and VRET settled, RST_N low (uA) | 0.032, 0.13 to 0.14, 0.062 to 0.069 | the same |
-| Largest settled sink (uA) | 27.8 to 28.3 | 0.000016 |
-| HR well current, peak (nA) | 42.4 | 0 (reverse only) |
-| Charge returned into VRET (pC) | 0 | 0.051 to 0.052 |
+| VRET peak draw, peak sink (uA) | 37.2 to 37.8, none | 14.2, -0.26 to -0.37 |
+| VDD settled, first supply alone (uA) | -27.5 to -28.2 | 0.032 to 0.034 |
+| VRET settled, first supply alone (uA) | 27.7 to 28.4 | -0.000015 |
+| VDD, VDDL and VRET settled, RST_N low (uA) | 0.031 to 0.033, 0.13 to 0.14, 0.30 to 0.31 | the same |
+| Largest settled sink (uA) | 27.5 to 28.2 | 0.000015 |
+| HR well current, peak (nA) | 42.3 to 42.4 | 0 (reverse only) |
+| Charge returned into VRET (pC) | 0 | 0.009 to 0.015 |
 | VRET peak (mV) | 580.0 | 580.0 |
-| VDDA off VRET at 34 us (mV) | 1.2 to 1.3 | 1.2 to 1.3 |
+| VDDA off VRET at 34 us (mV) | 5.7 to 6.1 | 5.7 to 6.1 |
 | Nodes out of the reset state | 0 | 0 |
 
 The VDDL peaks both ways come from the RST_N edge at 34 us and last a few hundred picoseconds. The
