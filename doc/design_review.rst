@@ -465,5 +465,5 @@ T8 came from the runs that built it. Run names are those of doc/failures.md and 
        Data cell x15_13 then stayed balanced in sample 4, which the simulator caused: VRET's ramp
        was one straight piece, so the steps grew past the cells' regeneration time. The power-up
        deck now draws that ramp in 50 pieces of 100 ns.
-     - power_up_state, 0 nodes in all ten runs at ff_hot (run I15, doc/failures.md), and the final
-       .ci/run.
+     - power_up_state, 0 nodes in all ten runs at ff_hot (run I15, doc/failures.md, and run C16,
+       .ci/run of commit 891a004).

@@ -38,8 +38,8 @@ simulates the whole circuit at transistor level in ngspice.
 
 ## Results
 
-Each figure is the worst over the corners and conditions of its row, from run **C15**, `.ci/run` of
-commit ec424c2 in a fresh clone with an empty HOME. The bitcell and the array are simulated from their
+Each figure is the worst over the corners and conditions of its row, from run **C16**, `.ci/run` of
+commit 891a004 in a fresh clone with an empty HOME. The bitcell and the array are simulated from their
 extracted layout (the critical row and column from a section of the extracted array that the build
 writes), and the periphery and controller from their SPICE and synthesised netlists. Tags:
 **extracted** is a bench on the extracted cell alone, **schematic** a macro bench (extracted array
@@ -55,8 +55,8 @@ and cells, schematic periphery, which signoff calls schematic), **model** the re
 | Retention over idle power, 0.55 V, 27 and 85 C | at most 35 % | 21.1 % | fs_hot, 85 C | schematic | met |
 | Wake to first correct read | at most 50 ns | 35.33 ns | ss_cold, 85 C | schematic | met |
 | Bits wrong after the wake | 0 | 0 of 31 | ss_cold, -20 and 85 C | schematic | met |
-| Active power, checkerboard write and read | at most 200 uW | 152.0 uW (controller 106.2 uW, left out) | tt, 1.2 V, 27 C | schematic | met |
-| Model leakage against the transistors (VRET current in retention) | within 25 % | 7.96 % | ss_cold | model | met |
+| Active power, checkerboard write and read | at most 200 uW | 152.2 uW (controller 106.2 uW, left out) | tt, 1.2 V, 27 C | schematic | met |
+| Model leakage against the transistors (VRET current in retention) | within 25 % | 7.51 % | ss_cold | model | met |
 | Full array, bits wrong (256 checked) | 0 | 0 of 256 in each pattern | tt, both patterns | schematic | met |
 | Critical row and column, bits wrong (31 checked) | 0 | 0 | all five corners, both patterns | schematic | met |
 | Controller bench, failed checks | 0 | 0 | | logic | met |
@@ -70,20 +70,20 @@ Rows of our own, run with the specification's in the same sign-off:
 
 | Row | Limit | Worst figure | Where | Tag |
 |---|---|---|---|---|
-| Smallest split at SAE on column 15 over the reads of row 15 | at least 241 mV | 334.9 mV | sf_cold, pat 0 (largest 421.0 mV, tt) | schematic |
+| Smallest split at SAE on column 15 over the reads of row 15 | at least 241 mV | 335.0 mV | sf_cold, pat 0 (largest 421.0 mV, tt) | schematic |
 | Widest read wordline (WL15 at half rail) | at most 4 ns | 0.456 ns | ss_cold (smallest 0.175 ns, ff_hot) | schematic |
-| Row 15 read at the ordinary clock and after 1 us of clock high, column 15 leaking most: bits wrong | 0 | 0 at ff_hot; no value at fs_hot (below) | ff_hot and fs_hot | schematic |
-| Split at SAE on that ordinary read | at least 241 mV | 429.1 mV | ff_hot (no value at fs_hot, below) | schematic |
-| Split at SAE after 1 us of clock high | at least 121 mV | 321.3 mV | ff_hot (fs_hot gave no value, below) | schematic |
+| Row 15 read at the ordinary clock and after 1 us of clock high, column 15 leaking most: bits wrong | 0 | 0 | ff_hot and fs_hot | schematic |
+| Split at SAE on that ordinary read | at least 241 mV | 410.0 mV | fs_hot (429.1 mV at ff_hot) | schematic |
+| Split at SAE after 1 us of clock high | at least 121 mV | 321.3 mV | ff_hot (407.7 mV at fs_hot) | schematic |
 | Row 15 written after a read, both ways, 5 mismatch samples: bits wrong | 0 | 0 | sf_cold | schematic |
-| Power-up: nodes out of the reset state, both supply orders, 5 samples | 0 | 2, missed in 2 of 10 samples (below) | ff_hot, VDD first | schematic |
-| Power-up: charge returned into VRET | at most 2 pC | 0.019 pC | ff_hot | schematic |
+| Power-up: nodes out of the reset state, both supply orders, 5 samples | 0 | 0 | ff_hot, both orders | schematic |
+| Power-up: charge returned into VRET | at most 2 pC | 0.015 pC | ff_hot, VDD first | schematic |
 | Power-up: forward current into HR's well | at most 1 uA | 42.4 nA | ff_hot | schematic |
 | Power-up: settled current sunk by a pin, VDD first | at most 1 uA | 15.4 pA | ff_hot | schematic |
 | Simulated controller netlists, setup and hold slack, 5 % derate, ideal clock | at least 0 ns | 1.196 and 0.201 ns slow, 1.663 and 0.087 ns fast | | logic |
 | Bitline capacitance of the extracted array (signoff/array.toml) | at most 20 fF | 18.48 fF | ss_cold | extracted |
 
-The planted faults are each caught in C15. `signoff/bailrail.toml` holds two circuit faults, one
+The planted faults are each caught in C16. `signoff/bailrail.toml` holds two circuit faults, one
 layout fault and one logic fault, and `signoff/array.toml` one more layout fault:
 
 | Fault | Kind | Slip | Caught by |
@@ -94,44 +94,42 @@ layout fault and one logic fault, and `signoff/array.toml` one more layout fault
 | latch_open_under_wordline | logic (controller) | input latches open under a still open row | controller bench |
 | wordline_into_dummy | layout (array script) | a wordline drawn on across the dummy column | LVS |
 
-In C15 the array's configuration ends in SIGNOFF PASS and the macro's in SIGNOFF FAIL, on two rows
-of our own. In power_up_state, 2 of the 10 samples (VDD first) left a cell of the replica column
-balanced at mid-rail, drawing 0.58 uA through HR, so VDDA sat 18 mV off VRET against the 10 mV
-allowed. The clock_high run at fs_hot stopped on a timestep too small at 56 ns, so its three rows
-there gave no value. Every row of the specification was met. After C15 every cell of the replica
-column was tied like the replica cells, which ended that case and let clock_high run through at both
-corners (run I14), but a data cell (x15_13) still powers up balanced in one mismatch sample in both
-orders, and no .ci/run of the commit after C15 finished in this session (doc/failures.md).
+In C16 both configurations end in SIGNOFF PASS. The run before it, of commit 98df9f9, failed on
+power_up_state alone: in one mismatch sample a data cell stayed balanced at mid-rail after power-up
+and drew 0.58 uA through HR. VRET's ramp in the power-up deck was one straight piece, and with the
+long steps that followed it the simulator held the cell on its unstable midpoint. The deck now draws
+that ramp in short pieces and the same cell resolves; the circuit was not changed (doc/power_up.md,
+doc/failures.md).
 `signoff/pending` lists what lies outside signoff's checks and is open: the misses that `make
 crossings` found outside CI (doc/crossings.md), the routed controller's unchecked WDEN_RAW gate
 (doc/controller.md), the active power aim of 120 uW and the CI time budget (below).
 
 ![Full array at tt: writes, the sleep edge with VDDA falling to VRET, and the wake with every row read back](doc/plots/pattern_full.png)
 
-The plot is the full array at tt with the checkerboard (run C15, pattern_full, pat = 0), drawn by
+The plot is the full array at tt with the checkerboard (run C16, pattern_full, pat = 0), drawn by
 `benches/plot_waves.py`. Q0 to Q3 are offset by 1.4 V each. The drawn array is below, at the corner
 of the dummy ring (doc/array_layout.md).
 
 ![Corner of the drawn array: dummy ring, memory cells, wordlines on Metal3 and bitlines on Metal2](doc/plots/array_layout.png)
 
-Other figures of run C15, at their worst corner:
+Other figures of run C16, at their worst corner:
 
 | Figure | Value | Where | Tag |
 |---|---|---|---|
-| Retention over idle power, lowest | 2.85 % | ss_cold, 27 C | schematic |
+| Retention over idle power, lowest | 2.99 % | ss_cold, 27 C | schematic |
 | VDDL current in retention (always-on controller and HC) | 112 nA | ff_hot, 85 C | schematic |
 | HA, HP, HC and Q-stage current from VDD and VDDL in retention | 9.6, 4.0, 4.0 and 10.1 nA | ff_hot, 85 C | schematic |
 | Current into VRET in retention (signed) | +762 nA | ff_hot, 85 C | schematic |
 | Current into VRET while awake (signed, the pin sinks) | -0.54 nA | ff_hot, 85 C | schematic |
-| Charge returned into VRET on entry | 2.57 pC | ss_cold, 27 C | schematic |
-| VRET peak on entry | 553.3 mV | ff_hot, 27 C | schematic |
+| Charge returned into VRET on entry | 2.83 pC | ss_cold, 85 C | schematic |
+| VRET peak on entry | 553.4 mV | ff_hot, 27 C | schematic |
 | VDDP and VDDC drift over the last decade of the 20 ms hold | under 0.003 uV | every corner | schematic |
-| VDDA above VDD, peak over the whole run | 37.3 mV (critical section), 23.8 mV (full array), 27.3 mV (retention) | ff_hot; tt; ff_hot, 85 C | schematic |
+| VDDA above VDD, peak over the whole run | 34.3 mV (critical section), 22.1 mV (full array), 25.3 mV (retention) | ff_hot; tt; ff_hot, 85 C | schematic |
 | Precharge margin, column 15 resolved to PRE_N falling | 1.17 ns (access), 0.50 ns (pattern_crit) | ss_cold; ff_hot | schematic |
 | Q hold after the sleep edge, first bit to fall | 0.38 ns (ff_hot) to 0.85 ns (ss_cold) | pattern_crit, every corner | schematic |
-| Split at SAE on column 15 in the access bench | 365.8 to 377.6 mV | ss_cold, 85 and -20 C | schematic |
-| Lowest level of a write's undriven bitline, column 15 | 806.7 mV (macro_write), 820.7 mV (access) | sf_cold, 5 samples; ss_cold, -20 C | schematic |
-| Split at SAE after 1 us of clock high, and its loss over that time | 321.3 mV, 98.9 mV | ff_hot, 85 C | schematic |
+| Split at SAE on column 15 in the access bench | 365.6 to 377.7 mV | ss_cold, 85 and -20 C | schematic |
+| Lowest level of a write's undriven bitline, column 15 | 790.0 mV (macro_write), 824.1 mV (access) | sf_cold, 5 samples; ss_cold, -20 C | schematic |
+| Split at SAE after 1 us of clock high, and its loss over that time | 321.3 mV, 99.2 mV | ff_hot, 85 C | schematic |
 | Controller power in the active bench (left out of active power) | 106.2 uW | tt, 1.2 V, 27 C | schematic |
 | VDDA at the edge after the wake request | 100.0 % of VDD | ss_cold, -20 C | schematic |
 | DRV of a 4 kB instance at its 32768-bit quantile, sigma at its 95 % bound | 216.4 mV, 283.6 mV below 0.50 V | fs_hot | model |
@@ -206,7 +204,7 @@ gated part (bailrail_ctrl, on VDDC) then loses its rail, and the always-on part 
 VDDL) holds WLEN, WDEN and PRE_N at 0. VDDP and VDDC are pulled to VSS. The header drivers make the
 handover a self-timed break-before-make from the single level RET, so the clock may stop right after
 the sleep edge. Q starts to fall 0.38 ns (ff_hot) to 0.85 ns (ss_cold) after a sleep edge
-(pattern_crit in run C15, schematic), which is its hold time there. The hold after a reset edge is not
+(pattern_crit in run C16, schematic), which is its hold time there. The hold after a reset edge is not
 measured. An edge that takes SLEEP low turns HR off and HA,
 HP and HC on. The next edge releases CLAMP and ISO and raises READY, and the edge after that takes
 the first cycle. Q must be treated as undefined between the release and the first read (the
@@ -248,16 +246,18 @@ rows in the table above).
 
 ## Wall time
 
-`doc/walltime.md` tabulates the wall time of every bench and corner of run C15, written by
-`doc/walltime.tcl`. The whole CI run took 46.5 minutes on 8 cores, of which 43.4 minutes were
-`signoff run` on the macro (40 minutes of benches and 3.5 of planted faults) and 15 s on the array.
-The simulations sum to 276 minutes of one core. That is over the aim of 30 minutes and 150
-core-minutes, and over the 45 minutes that we hold CI to.
+`doc/walltime.md` tabulates the wall time of every bench and corner of run C16, written by
+`doc/walltime.tcl`. The whole CI run took 38.5 minutes on 8 cores, of which 35.7 minutes were
+`signoff run` on the macro (32.9 minutes of benches and 2.7 of planted faults) and 14 s on the array.
+The simulations sum to 228 minutes of one core. That is within the 45 minutes that we hold CI to,
+but over the aim of 30 minutes and 150 core-minutes.
 
-The ten critical pattern runs (14 to 16 minutes each, 145 minutes together) take most of the core
+The ten critical pattern runs (11 to 14 minutes each, 119 minutes together) take most of the core
 time, and since the sign-off starts its runs in the order of the rows, they start after the
-retention, wake and full-array runs and set the end of the run. Every macro program now runs at
+retention, wake and full-array runs and set the end of the run. Every macro program runs at
 ngspice's default truncation tolerance, because the looser settings stopped runs of the active and
 full-array benches once the replica read was in (doc/failures.md). The full-array pattern runs took
-19 to 20 minutes each and the active bench 8, against 11 and 5 minutes at the looser setting in run
-C12. The budget is listed in `signoff/pending` as not met.
+16 minutes each and the active bench 6.5. Run C15, of the design before the replica column's tie
+and the power-up deck's ramp, took 46.5 minutes and 276 core-minutes; its full-array runs took 19
+to 20 minutes. The two changes between them touch only the replica column and the power-up deck,
+so most of the difference is likely the host's speed, which was not measured apart. The budget is listed in `signoff/pending` as not met.

@@ -54,8 +54,8 @@ the addressed wordline opens. On a write it stays open for the high phase while 
 bitlines, and a weak keeper holds the other bitline of each pair near VDDA. On a read the replica
 wordline opens five replica cells on the replica bitline (RBL) together with the row, and when RBL
 falls through its detector's trip point every read wordline closes, a few hundred picoseconds after
-the edge. Each bitline pair then floats with a split of about 330 to 430 mV (run C15) until the falling edge,
-where the sense amplifiers fire and Q follows. Q holds its value until the next read, so a write or
+the edge. Each bitline pair then floats with a split of about 320 to 430 mV (column 15 at SAE, run
+C16) until the falling edge, where the sense amplifiers fire and Q follows. Q holds its value until the next read, so a write or
 an idle cycle leaves it alone.
 
 Because the pair floats while CLK is high, the clock high time of a read is limited by the column's
@@ -358,7 +358,7 @@ strikes needs more margin or error correction.
 | S1 | `signoff run signoff/bailrail.toml` | 3e108f1 | Q before the first read, schematic |
 | C12 | `.ci/run` in a fresh clone | 89d3c3f | Q hold after the sleep edge, schematic |
 | P1 | `signoff sim signoff/bailrail.toml power_up -j 3` | a5561e4 | power-up in both orders, schematic periphery and extracted cells |
-| I15 | `signoff sim signoff/bailrail.toml power_up --corner ff_hot --samples 5 --at order=0,1` | the commit after 98df9f9 | power-up in both orders, schematic periphery on the extracted critical section |
+| I15 | `signoff sim signoff/bailrail.toml power_up --corner ff_hot --samples 5 --at order=0,1` | 891a004 | power-up in both orders, schematic periphery on the extracted critical section |
 | B1 | `signoff sim signoff/bailrail.toml ctrl_bench --corner tt -j 1` and the same for `ctrl_reset` | 3613cae | reset state, logic |
 | F1 | `signoff sim signoff/bailrail.toml ctrl_flow --corner tt -j 1` | 3613cae | input timing of the controller, logic |
 | H2-3 | `signoff sim benches/records.toml sense_offset --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2` (40 samples each) | fb720e4 | sense amplifier offset, schematic |

@@ -544,7 +544,8 @@ unstable midpoint. That this was the cause is shown only by the fix: nothing in 
 Samples 1 to 3 resolved on their own.
 Fix: the deck draws VRET's ramp as 50 straight pieces of 100 ns, and ngspice takes short steps after
 each corner. Sample 4 then powers up like the others (q 11 uV, qb 0.574 V), power_up_state gives 0 in
-all ten runs, each of which took 27 to 37 s. The circuit is unchanged.
+all ten runs, each of which took 27 to 37 s, and in run C16 (.ci/run of commit 891a004, SIGNOFF
+PASS). The circuit is unchanged.
 Run: I15, scratch copies of benches/power_up.sp that measure x15_13's nodes, with VRET's ramp in one
 piece, 50 or 250 pieces, and in 250 pieces with VDD's ramp in 500, `signoff sim` at ff_hot, samples
 1 to 4 of both orders; then `signoff sim signoff/bailrail.toml power_up --corner ff_hot --samples 5

@@ -173,7 +173,7 @@ worse of the two transitions, from the strobe's input at half rail to Q within 1
 `T_CLK_Q` is that delay plus the 5 ns half period, since the amplifiers fire at the falling edge.
 
 The figure leaves out the controller's delay from the falling CLK edge to SAE_L, so it reads below the
-macro's read access. At ss_cold and -20 C it is 6.37 ns in run C15 (model), against the macro's read
+macro's read access. At ss_cold and -20 C it is 6.37 ns in run C16 (model), against the macro's read
 access in the README. The block run still sets a full rail at SAE, while the macro's read now leaves a
 split of a few hundred millivolts there (the replica read), so it reads the amplifier's fastest case.
 That block run was not changed with the replica read.
@@ -186,7 +186,7 @@ That block run was not changed with the replica read.
 | sf_cold | 1.040 | 6.040 |
 | fs_hot | 1.188 | 6.188 |
 
-These figures are tagged model (run C15), being the block's delay as the model uses it.
+These figures are tagged model (run C16), being the block's delay as the model uses it.
 
 | Figure | Meaning |
 |---|---|
@@ -206,22 +206,22 @@ These figures are tagged model (run C15), being the block's delay as the model u
 
 ## Model against transistors
 
-Run C15 is the `.ci/run` of commit ec424c2 in a fresh clone, whose sign-off runs the model bench at
+Run C16 is the `.ci/run` of commit 891a004 in a fresh clone, whose sign-off runs the model bench at
 every corner. The model figures are tagged model and the macro figures schematic (extracted array,
 schematic periphery). VRET is 0.55 V at every corner.
 
 | Corner | Temperature | Model (nA) | Macro (nA) | Error | Cells (nA) | Columns (nA) | HA and HR (nA) | Worst fit misfit |
 |---|---|---|---|---|---|---|---|---|
 | tt | 27 C | 8.058 | 8.063 | -0.06 % | 7.770 | 0.429 | 0.141 | -0.74 % |
-| ss_cold | -20 C | 0.05121 | 0.05564 | -7.96 % | 0.04261 | 0.01025 | 0.00166 | -1.82 % |
+| ss_cold | -20 C | 0.05121 | 0.05536 | -7.51 % | 0.04261 | 0.01025 | 0.00166 | -1.82 % |
 | ff_hot | 85 C | 771.2 | 759.8 | +1.51 % | 755.7 | 25.48 | 9.898 | +0.65 % |
-| sf_cold | -20 C | 1.097 | 1.096 | +0.10 % | 1.023 | 0.0936 | 0.02015 | -0.55 % |
-| fs_hot | 85 C | 221.9 | 221.0 | +0.40 % | 216.2 | 7.107 | 1.495 | +0.76 % |
+| sf_cold | -20 C | 1.097 | 1.095 | +0.13 % | 1.023 | 0.0936 | 0.02015 | -0.55 % |
+| fs_hot | 85 C | 221.9 | 221.0 | +0.39 % | 216.2 | 7.107 | 1.495 | +0.76 % |
 
-The worst error is 7.96 % at ss_cold, against the specification's 25 %. The array term counts the
+The worst error is 7.51 % at ss_cold, against the specification's 25 % (7.96 % in run C15, before every cell of the replica column was tied). The array term counts the
 319 ordinary cells, and the five replica cells of the replica column are left to the macro. Before
 the replica read and the resized amplifier, run H2-1 (commit 2f96421) gave 2.13 % at ss_cold and
-0.01 % at tt. At ss_cold the macro now draws 4.4 pA more than the model. The replica cells and RBL's
+0.01 % at tt. At ss_cold the macro now draws 4.2 pA more than the model. The replica cells and RBL's
 precharge cell account for about 1.3 pA of that by the cell and column terms, and the rest was not
 traced. The three right-hand model columns are the terms of the equation above, and the model is
 their sum with HA and HR taken off. The compared rail lies between the fit's rails and between the
@@ -275,7 +275,7 @@ not cover the form's own error against the drv bench, which the datasheet's DRV 
 | sf_cold | 89.53 | 13.93 | 15.19 | 150.42 | 349.58 |
 | fs_hot | 145.18 | 16.29 | 17.76 | 216.39 | 283.61 |
 
-All of these are tagged model (run H2-1, and run C15 gave the same). The worst case is fs_hot, where the 4 kB DRV lies 283.6 mV
+All of these are tagged model (run H2-1, and runs C15 and C16 gave the same). The worst case is fs_hot, where the 4 kB DRV lies 283.6 mV
 below the 0.50 V rail. The checkerboard held at 0.50 V lost no bit at any corner. The fit's mean plus
 three sigma is the datasheet's fit column at 85 C to within 0.1 mV at every corner.
 

@@ -65,7 +65,7 @@ printed, and its sink is recorded below.
 
 All figures are schematic periphery on the extracted critical section, from run I15:
 `signoff sim signoff/bailrail.toml power_up --corner ff_hot --samples 5 --at order=0,1` on the
-working tree that became the commit after 98df9f9, five samples in each order. Ranges give the least
+working tree of commit 891a004, five samples in each order. Ranges give the least
 and greatest of the five.
 
 | Figure | Order 0 (VRET first) | Order 1 (VDD first) |
