@@ -462,8 +462,9 @@ T8 came from the runs that built it. Run names are those of doc/failures.md and 
        devices, and one of its dummy cells powered up balanced at mid-rail and stayed there, drawing
        0.58 uA through HR (run C15, 2 of 10 samples).
      - Every cell of the replica column holds 0 on RBL's side, tied as the replica cells are.
-       Data cell x15_13 then stayed balanced in sample 4, which the simulator caused: VRET's ramp
-       was one straight piece, so the steps grew past the cells' regeneration time. The power-up
-       deck now draws that ramp in 50 pieces of 100 ns.
+       Data cell x15_13 then stayed balanced in sample 4. VRET's ramp was one straight piece, so
+       the steps grew to the deck's 100 ns maximum and the simulator held the cell on its unstable
+       midpoint. The power-up deck now draws that ramp in 50 pieces of 100 ns, and the cell
+       resolves with the circuit unchanged.
      - power_up_state, 0 nodes in all ten runs at ff_hot (run I15, doc/failures.md, and run C16,
        .ci/run of commit 891a004).
