@@ -55,8 +55,8 @@ bitlines, and a weak keeper holds the other bitline of each pair near VDDA. On a
 wordline opens five replica cells on the replica bitline (RBL) together with the row, and when RBL
 falls through its detector's trip point every read wordline closes, a few hundred picoseconds after
 the edge. Each bitline pair then floats with a split of about 320 to 430 mV (column 15 at SAE, run
-C16) until the falling edge, where the sense amplifiers fire and Q follows. Q holds its value until the next read, so a write or
-an idle cycle leaves it alone.
+C16) until the falling edge, where the sense amplifiers fire and Q follows. Q holds its value until
+the next read, so a write or an idle cycle leaves it alone.
 
 Because the pair floats while CLK is high, the clock high time of a read is limited by the column's
 leakage. The keeper holds the high bitline against it, and the clock_high bench reads row 15 after

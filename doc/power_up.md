@@ -37,15 +37,15 @@ Every run draws the kit's mismatch (five fixed seeds). Without it the 31 real ce
 balanced and stay there, drawing 4.3 uA through HR and leaving VDDA 140 mV below VRET. A real array
 resolves from its own mismatch within the ramp.
 
-The simulator must also be let to resolve it. The cells sit on VDDA, which follows VRET through HR
-in reset, so they pick their state on VRET's ramp. With the ramp as one straight piece the steps
-grow to the deck's 100 ns maximum, and the implicit integrator then held a cell that its mismatch
-left near balance on its unstable midpoint: data cell x15_13 of sample 4 stayed at 0.256 and 0.254 V
-and drew about 0.58 uA through HR (VDDA 17.5 mV off VRET, in both orders). The deck therefore draws
+The simulator must also be allowed to resolve it. The cells sit on VDDA, which follows VRET through
+HR in reset, so they pick their state on VRET's ramp. With the ramp as one straight piece the steps
+grew to the deck's 100 ns maximum, and the implicit integrator held a cell that its mismatch left
+near balance on its unstable midpoint: data cell x15_13 of sample 4 stayed at 0.256 and 0.254 V and
+drew about 0.58 uA through HR (VDDA 17.5 mV off VRET, in both orders). The deck therefore draws
 VRET's ramp as 50 straight pieces of 100 ns, and ngspice takes short steps after each corner. Sample
 4 then resolves as the others do. Copies of the deck with 50 and with 250 pieces, run on samples 1
-to 4 of both orders, agreed to six digits on the reset state and the settled currents and to three
-on the peaks; only the charge returned into VRET in the VDD-first order differed (0.015 pC with 50
+to 4 of both orders, agreed to four digits or better on the reset state, the settled currents and
+the peaks; only the charge returned into VRET in the VDD-first order differed (0.015 pC with 50
 pieces, 0.003 with 250, both far under 2 pC), since it integrates sub-nanoampere spikes that follow
 the steps (run I15).
 
@@ -82,6 +82,10 @@ and greatest of the five.
 | VRET peak (mV) | 580.0 | 580.0 |
 | VDDA off VRET at 34 us (mV) | 5.7 to 6.1 | 5.7 to 6.1 |
 | Nodes out of the reset state | 0 | 0 |
+
+VDDA now sits 5.7 to 6.1 mV off VRET in reset, with VRET carrying 0.30 uA, against 1.2 to 1.3 mV and
+0.062 uA at commit 91e6b37. The critical netlist has changed since (it is now a section of the
+extracted array, with the replica column as devices), and that current was not broken down by block.
 
 The VDDL peaks both ways come from the RST_N edge at 34 us and last a few hundred picoseconds. The
 VRET peak draw includes the 100 pF of on-chip decoupling charging on the ramp (11.6 uA at 0.58 V in
