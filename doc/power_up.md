@@ -44,10 +44,10 @@ near balance on its unstable midpoint: data cell x15_13 of sample 4 stayed at 0.
 drew about 0.58 uA through HR (VDDA 17.5 mV off VRET, in both orders). The deck therefore draws
 VRET's ramp as 50 straight pieces of 100 ns, and ngspice takes short steps after each corner. Sample
 4 then resolves as the others do. Copies of the deck with 50 and with 250 pieces, run on samples 1
-to 4 of both orders, agreed to four digits or better on the reset state, the settled currents and
-the peaks; only the charge returned into VRET in the VDD-first order differed (0.015 pC with 50
-pieces, 0.003 with 250, both far under 2 pC), since it integrates sub-nanoampere spikes that follow
-the steps (run I15).
+to 4 of both orders, agreed within 0.06 % on the reset state, the settled currents, the peak draws and
+HR's well current. In the VDD-first order the charge returned into VRET (0.015 pC with 50 pieces,
+0.003 pC with 250, both far under 2 pC) and VRET's peak sink (0.30 and 0.06 uA in sample 1) differed,
+since both come from short spikes whose size follows the steps (run I15).
 
 ## Rows
 
