@@ -260,4 +260,6 @@ full-array benches once the replica read was in (doc/failures.md). The full-arra
 16 minutes each and the active bench 6.5. Run C15, of the design before the replica column's tie
 and the power-up deck's ramp, took 46.5 minutes and 276 core-minutes; its full-array runs took 19
 to 20 minutes. The two changes between them touch only the replica column and the power-up deck,
-so most of the difference is likely the host's speed, which was not measured apart. The budget is listed in `signoff/pending` as not met.
+so most of the difference is likely the host's speed, which was not measured apart. Run C17, the
+`.ci/run` of commit fe44f72 (documents only after C16), gave every figure of the report identical to
+C16's and took 39.6 minutes. The budget is listed in `signoff/pending` as not met.
